@@ -80,3 +80,208 @@ Benches and logic
 - **Loop bench operating point.** After the vbp sink was corrected, the first operating point of the loop
   bench (sampling state) failed at tt in gmin and source stepping, although the core does not use vbp. The
   bench now gives g and o a nodeset at their sampled level (vdd - 0.6 V), and all three corners converge.
+
+Crossed corners
+---------------
+
+The locked corners pair the slow process with the low supply and cold, and the fast process with the high
+supply and hot. signoff/crossed.toml adds the crossings that the specification's ranges allow (3.0 to 3.6 V,
+-20 to 85 C, vddl 1.08 to 1.32 V) as corners of its own, with vddl at the end that goes with vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd (V)
+     - temp (C)
+     - vddl (V)
+     - res, cap, hbt
+   * - ss_cold_high
+     - ss
+     - 3.6
+     - -20
+     - 1.32
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 3.0
+     - 85
+     - 1.08
+     - bcs
+   * - sf_cold, fs_cold
+     - sf, fs
+     - 3.0
+     - -20
+     - 1.08
+     - typical
+   * - sf_hot, fs_hot
+     - sf, fs
+     - 3.6
+     - 85
+     - 1.32
+     - typical
+   * - ss_cold_bcs
+     - ss
+     - 3.0
+     - -20
+     - 1.08
+     - res and cap bcs
+   * - ss_hot_bcs
+     - ss
+     - 3.0
+     - 85
+     - 1.08
+     - res and cap bcs
+   * - ff_hot_wcs
+     - ff
+     - 3.6
+     - 85
+     - 1.32
+     - res and cap wcs
+
+Slow transistors with fast passives are kept at the low supply and at both temperatures, because headroom is
+least when cold and loop gain is least when hot. The other ends were tried with the loop bench while the
+corners were chosen (development runs, schematic, not kept): ss with bcs passives at 3.6 V and -20 C gave
+64.9 dB and 0.78 mV, and ff with wcs passives gave 63.9 dB at 3.0 V and 85 C and 65.1 dB at 3.6 V and -20 C.
+
+The configuration runs the loop and preamp benches against the project's limits (phase margin at least 50 deg,
+loop_pm_first and loop_pm_sampling at least 45 deg, loop_out_dc at most 10 mV, preamp margin at least 50 deg).
+Its whole run takes about a minute on two cores. The channel bench is too long for it, so it was run once at
+each crossing with `signoff sim` and is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pm, pm1, pm_s (deg)
+     - loop gain (dB)
+     - out_dc (mV)
+     - preamp pm (deg)
+     - error (mV)
+     - settle (us)
+     - residual (steps)
+     - g_high (V)
+     - cmp_peak (V)
+     - untrimmed (mV)
+   * - ss_cold_high
+     - 92.4, 97.9, 91.9
+     - 65.8
+     - 0.42
+     - 95.5
+     - 1.32
+     - 1.23
+     - **1.04**
+     - -0.18
+     - 1.12
+     - -0.80
+   * - ff_hot_low
+     - 92.1, 95.4, 97.0
+     - 58.7
+     - 4.05
+     - 96.0
+     - 1.94
+     - 1.33
+     - 0.43
+     - 0.10
+     - 0.97
+     - 0.89
+   * - sf_cold
+     - 92.9, 99.0, 91.5
+     - 66.4
+     - 0.34
+     - 96.2
+     - 0.55
+     - 1.22
+     - 0.42
+     - -0.09
+     - 1.01
+     - -1.81
+   * - sf_hot
+     - 92.0, 96.4, 95.5
+     - 63.0
+     - 1.83
+     - 95.7
+     - 0.97
+     - 1.32
+     - 0.30
+     - 0.07
+     - 1.08
+     - 1.89
+   * - fs_cold
+     - 92.8, 98.7, 91.5
+     - 66.2
+     - 0.33
+     - 96.1
+     - 0.74
+     - 1.22
+     - 0.07
+     - -0.15
+     - 0.97
+     - -1.50
+   * - fs_hot
+     - 91.9, 96.1, 95.5
+     - 62.8
+     - 1.98
+     - 95.7
+     - 1.13
+     - 1.32
+     - 0.00
+     - 0.01
+     - 1.02
+     - 2.24
+   * - ss_cold_bcs
+     - 92.8, 98.2, 91.9
+     - 63.9
+     - 0.63
+     - 96.6
+     - 0.69
+     - 1.24
+     - 0.70
+     - -0.16
+     - 1.09
+     - -1.11
+   * - ss_hot_bcs
+     - 91.7, 94.4, 96.8
+     - 58.0
+     - 4.71
+     - 97.6
+     - 1.62
+     - 1.35
+     - 0.29
+     - -0.02
+     - 1.06
+     - 1.88
+   * - ff_hot_wcs
+     - 92.0, 96.9, 94.4
+     - 64.9
+     - 1.11
+     - 95.7
+     - 1.47
+     - 1.30
+     - 0.08
+     - 0.08
+     - 1.00
+     - 2.31
+
+The loop and preamp figures come from `signoff run signoff/crossed.toml` of 2026-12-20 (schematic, SIGNOFF
+PASS). The channel figures come from `signoff sim` of the channel bench at each crossing on the same day
+(schematic). Calibration ended in 7 slots at every crossing, so the bias lines started from the cold supply
+ramp everywhere.
+
+- **Buffer and bias.** Every crossing meets every row. Loop gain is least at 2.5 V at the hot crossings with the
+  low supply (57.95 dB at ss_hot_bcs, 58.7 dB at ff_hot_low), below the 60 dB that the plan asks of ss_cold. The
+  code sweep at those two corners stays within 1.24 and 1.52 mV, with a spread of 1.84 and 1.43 mV over 0.5
+  to 2.5 V against the 2.0 mV that the error budget gives finite gain (`signoff sim` of the sweep bench,
+  2026-12-20, schematic). No device of the core or bias was changed.
+- **First decision at ss_cold_high.** The search kept bit 4 in slot 2 with the column 0.55 mV below in, then
+  cleared every lower bit and held code 16, 1.13 mV off (1.04 steps). The preamp was right (outp 10 mV below
+  outn at the strobe), but the StrongARM's inner nodes x1 and x2 are not reset between strobes and still held
+  1.08 and 1.42 V from the overload of slot 1, so x1 reached the tail first. A development run of the channel
+  bench to 12.4 us with the latch nodes saved showed this (schematic, not kept). With preamp and latch alone
+  and static inputs, the threshold lies between 0 and +0.5 mV at ss_cold_high, and a decision after a +2 mV
+  one shows no memory (development decks, schematic, not kept). At ss_cold the same imbalance has the other
+  sign and happened to agree with the input. The fault is in the latch, which is not changed here, and
+  the case stands in signoff/pending as crossed_first_decision.
+- **x2 above vddl.** The 1.42 V on x2 at ss_cold_high is over the 1.32 V rating of the sg13_lv devices. No row
+  watches the latch's inner nodes, so this is written down here only.
