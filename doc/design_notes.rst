@@ -277,7 +277,7 @@ ramp everywhere.
 - **First decision at ss_cold_high.** The search kept bit 4 in slot 2 with the column 0.55 mV below in, then
   cleared every lower bit and held code 16, 1.13 mV off (1.04 steps). The preamp was right (outp 10 mV below
   outn at the strobe), but the StrongARM's inner nodes x1 and x2 are not reset between strobes and still held
-  1.08 and 1.42 V from the overload of slot 1, so x1 reached the tail first. A development run of the channel
+  1.08 and 1.42 V from the overload of slot 1, so x1, which started lower, pulled lo1 down first. A development run of the channel
   bench to 12.4 us with the latch nodes saved showed this (schematic, not kept). With preamp and latch alone
   and static inputs, the threshold lies between 0 and +0.5 mV at ss_cold_high, and a decision after a +2 mV
   one shows no memory (development decks, schematic, not kept). At ss_cold the same imbalance has the other
