@@ -282,6 +282,9 @@ ramp everywhere.
   and static inputs, the threshold lies between 0 and +0.5 mV at ss_cold_high, and a decision after a +2 mV
   one shows no memory (development decks, schematic, not kept). At ss_cold the same imbalance has the other
   sign and happened to agree with the input. The fault is in the latch, which is not changed here, and
-  the case stands in signoff/pending as crossed_first_decision.
+  the case stands in signoff/pending as crossed_first_decision. In a development copy of the project, a
+  minimum sg13_lv PMOS between x1 and x2, on while cmp_clk is low, brought the residual to 0.04 steps at
+  ss_cold_high and to 0.13 steps at tt (0.88 in the whole run of 2026-12-19), with cmp_peak unchanged
+  (`signoff sim` of the channel bench, schematic, not kept).
 - **x2 above vddl.** The 1.42 V on x2 at ss_cold_high is over the 1.32 V rating of the sg13_lv devices. No row
   watches the latch's inner nodes, so this is written down here only.
