@@ -1,7 +1,7 @@
 RTL := rtl/trim_sar_cosim.v rtl/trim_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup channel test check clean
+.PHONY: all setup layout channel test check clean
 
 all: build/trim_sar.so
 
@@ -12,6 +12,17 @@ build/trim_sar.so: $(RTL)
 	cd build/cosim && ngspice vlnggen -- --top-module trim_sar_cosim $(addprefix ../../,$(RTL))
 	test -f build/cosim/trim_sar_cosim.so
 	cp build/cosim/trim_sar_cosim.so $@
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
+	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	grep "^core:" build/layout/magic.log
+	test -f $@
 
 # Python packages pinned for the measurement code and its tests
 setup:
@@ -25,7 +36,7 @@ test:
 	status=0; python3 -m pytest -q tests || status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
-check: all test
+check: all layout test
 	status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \
@@ -33,4 +44,4 @@ check: all test
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/trim_sar.so
+	rm -rf build/cosim build/trim_sar.so build/layout

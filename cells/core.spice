@@ -176,18 +176,4 @@ Xhalf_nor_pb plate_half sample_n half_stack vddl sg13_lv_pmos w=2u l=0.13u
 Xhalf_nor_na plate_half done vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xhalf_nor_nb plate_half sample_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* WIRE LOADS (estimates)
-Cw_g g vss 15f
-Cw_s s vss 15f
-Cw_o o vss 10f
-Cw_x x vss 8f
-Cw_y y vss 5f
-Cw_sample_n sample_n vss 5f
-Cw_plate_offset plate_offset vss 5f
-Cw_plate_half plate_half vss 3f
-Cw_plate0 plate0 vss 2f
-Cw_plate1 plate1 vss 3f
-Cw_plate2 plate2 vss 4f
-Cw_plate3 plate3 vss 5f
-Cw_plate4 plate4 vss 6f
 .ends core
