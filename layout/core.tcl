@@ -56,7 +56,7 @@ set spine_pitch 0.5            ;# M4 spines
 set unit_pitch 2.95            ;# trim array
 set plate_pitch 23.2           ;# CS and CG plates, 1.64 um of TopMetal1 between their covers
 set column_track_pitch 0.45    ;# M4 under a trim column
-set bus_pitch 0.5              ;# M3 buses under the trim array
+set bus_pitch 1.0              ;# M3 buses under the trim array
 
 # SETUP
 drc off
@@ -352,19 +352,14 @@ set cs_x [expr {$array_half_x + 2.0 + $plate_m5 / 2.0}]
 set cg_x [expr {$cs_x + $plate_pitch}]
 set cap_y [expr {$transistor_top + 3.0 + $plate_pitch + $plate_m5 / 2.0}]
 
-set left_plate_spines {plate_offset offset_mid plate0 plate1}
-set right_plate_spines {plate2 plate3 plate4 half_mid plate_half}
-set k 0
-foreach net $left_plate_spines {
-    dict set spine_x $net [list [expr {$cap_x - 12.45 - $k * $spine_pitch}]]
-    incr k
+# Plate spines drop from the buses 2 um apart, so that the series midpoints and the half step
+# plate couple little to their neighbours. g comes down between CS and CG, away from all of them.
+set plate_spines {plate_offset -12.95 offset_mid -14.95 plate0 -16.95 plate1 -18.95
+                  plate_half 12.95 half_mid 14.95 plate2 16.95 plate3 18.95 plate4 20.95}
+foreach {net offset} $plate_spines {
+    dict set spine_x $net [list [expr {$cap_x + $offset}]]
 }
-set k 0
-foreach net $right_plate_spines {
-    dict set spine_x $net [list [expr {$cap_x + 12.45 + $k * $spine_pitch}]]
-    incr k
-}
-dict set spine_x g [list [expr {$cap_x + $array_half_x + 1.0}]]
+dict set spine_x g [list [expr {$cap_x + $cs_x + $plate_m5 / 2.0 + 0.6}]]
 dict set spine_x s [list [expr {$cap_x - $cs_x}] [expr {$cap_x + $cs_x}]]
 dict lappend spine_x vdd [expr {$cap_x - $cg_x}] [expr {$cap_x + $cg_x}]
 
@@ -527,10 +522,10 @@ foreach net $bus_order {
 # Their top plates are not g, so they sit below the array on TopMetal1 islands of their own.
 set series_y [expr {$cap_y - 25.0}]
 set pad_y [expr {$series_y - 3.0}]
-foreach {name side top_net bottom_net} {offset_bottom -1 offset_mid plate_offset half_bottom 1 half_mid plate_half} {
-    set x [expr {$cap_x + $side * 13.5}]
-    put $unit_cell $name $x $series_y
+foreach {name top_net bottom_net} {offset_bottom offset_mid plate_offset half_bottom half_mid plate_half} {
     set bottom_x [lindex [dict get $spine_x $bottom_net] 0]
+    set x $bottom_x
+    put $unit_cell $name $x $series_y
     via via4 $bottom_x $series_y
     if {![info exists cap_attach($bottom_net,$bottom_x)]} { set cap_attach($bottom_net,$bottom_x) $series_y }
     set top_x [lindex [dict get $spine_x $top_net] 0]
@@ -578,13 +573,14 @@ foreach side {-1 1} {
 }
 if {$placed_cs != $cs_plates || $placed_cg != $cg_plates} { error "plate count differs from CS and CG" }
 
-# g strap across the block and its drop beside the array
+# g strap across the block and its drop between CS and CG
 rect m6 [expr {$cap_x - $cg_x}] [expr {$cap_y - 2.0}] [expr {$cap_x + $cg_x}] [expr {$cap_y + 2.0}]
 set g_x [lindex [dict get $spine_x g] 0]
-square m5 $g_x $cap_y 0.31
-square via5 $g_x $cap_y 0.31
-via via4 $g_x $cap_y
-set cap_attach(g,$g_x) $cap_y
+set g_y [expr {$cap_y - 1.0}]
+square m5 $g_x $g_y 0.31
+square via5 $g_x $g_y 0.31
+via via4 $g_x $g_y
+set cap_attach(g,$g_x) $g_y
 
 # SPINES
 dict for {net xs} $spine_x {
