@@ -124,7 +124,8 @@ proc put {cell name x y} {
 # TRANSISTOR ROWS
 # Every row has a gate channel below it and a source-drain channel above it, each a set of M3
 # tracks. Gates are contacted at the bottom only, so the source-drain M2 risers never pass a
-# gate contact. M4 spines join the channels of one net.
+# gate contact, and the devices of a row are aligned at the top, so that the risers of a drain
+# and its source run side by side only from there. M4 spines join the channels of one net.
 set row_left -30.0
 set pins {}
 
@@ -139,46 +140,51 @@ proc mos {row name kind sizename drain gate source} {
     set pitch [expr {$length + 0.38}]
     set half [expr {$fingers * $pitch / 2.0 + 0.15}]
     set base [dict get $rows($row) base]
+    set top [expr {$base + [dict get $rows($row) tallest]}]
+    set bottom [expr {$top - $finger}]
     set x [expr {$cursor($row) + $half}]
-    set y [expr {$base + $finger / 2.0}]
+    set y [expr {$bottom + $finger / 2.0}]
     put $cell $name $x $y
     for {set column 0} {$column <= $fingers} {incr column} {
         set net [expr {$column % 2 == 0 ? $drain : $source}]
         set column_x [expr {$x + ($column - $fingers / 2.0) * $pitch}]
-        lappend pins [list $row sd $net $column_x [expr {$base + $finger}]]
+        lappend pins [list $row sd $net $column_x $top]
         # narrow contacts get Metal1 up to the M1.d area
         if {$finger < 0.6} {
-            rect m1 [expr {$column_x - 0.15}] [expr {$base + $finger / 2.0}] [expr {$column_x + 0.15}] \
-                [expr {$base + $finger + 0.3}]
+            rect m1 [expr {$column_x - 0.15}] [expr {$bottom + $finger / 2.0}] [expr {$column_x + 0.15}] \
+                [expr {$top + 0.3}]
         }
     }
     # The gate via sits below the poly contact, clear of the source and drain Metal2.
     for {set finger_index 0} {$finger_index < $fingers} {incr finger_index} {
         set gate_x [expr {$x + ($finger_index - ($fingers - 1) / 2.0) * $pitch}]
-        rect m1 [expr {$gate_x - 0.12}] [expr {$base - 0.65}] [expr {$gate_x + 0.12}] [expr {$base - 0.2}]
-        via via1 $gate_x [expr {$base - 0.5}]
-        lappend pins [list $row gate $gate $gate_x [expr {$base - 0.5}]]
+        rect m1 [expr {$gate_x - 0.12}] [expr {$bottom - 0.65}] [expr {$gate_x + 0.12}] [expr {$bottom - 0.2}]
+        via via1 $gate_x [expr {$bottom - 0.5}]
+        lappend pins [list $row gate $gate $gate_x [expr {$bottom - 0.5}]]
     }
     set gap [expr {[string match *hv* $kind] ? 1.5 : 0.8}]
     set cursor($row) [expr {$x + $half + $gap}]
 }
 
 # ROW CONTENTS
-# Each row: its kind, the tie and its net, the tallest finger, the tracks of both channels
+# Each row: its kind, the tie and its net, the tallest finger, and the tracks of both channels from
+# the bottom up ("-" leaves a track empty). Bias lines keep an empty track from anything that
+# switches, and g runs where no riser of another net crosses it and no net that follows the output
+# level runs beside it.
 set row_order {out_n out_p switch_n switch_p logic_n logic_p}
 set row_spec {
     out_n {tie p supply vss tallest 15
-           gate_tracks {vbn vbnb ph_b vcn}
-           sd_tracks {vss y boost o}}
+           gate_tracks {ph_b - vcn - vbn - vbnb}
+           sd_tracks {o - y boost - vss}}
     out_p {tie n supply vdd tallest 15
-           gate_tracks {g vcp}
+           gate_tracks {g - vcp}
            sd_tracks {vdd x o}}
     switch_n {tie p supply vss tallest 10
            gate_tracks {ph_s ph_s_n ph_az ph_az_n ph_f ph_f_n ph_f_late ph_f_late_n}
-           sd_tracks {vss in s g az fb o out ph_s_n ph_az_n ph_f_n ph_f_late ph_f_late_n sample_n}}
+           sd_tracks {az in s fb o out ph_s_n ph_az_n ph_f_n ph_f_late ph_f_late_n sample_n vss g}}
     switch_p {tie n supply vdd tallest 10
            gate_tracks {ph_s ph_s_n ph_az ph_az_n ph_f ph_f_n ph_f_late ph_f_late_n}
-           sd_tracks {vdd in s g az fb o out ph_s_n ph_az_n ph_f_n ph_f_late ph_f_late_n}}
+           sd_tracks {az in s fb o out ph_s_n ph_az_n ph_f_n ph_f_late ph_f_late_n vdd g}}
     logic_n {tie p supply vss tallest 1
            gate_tracks {trim0 trim1 trim2 trim3 trim4 sample_n done bit0_n bit1_n bit2_n bit3_n bit4_n}
            sd_tracks {vss bit0_n bit1_n bit2_n bit3_n bit4_n bit0_stack bit1_stack bit2_stack bit3_stack
@@ -212,7 +218,7 @@ foreach row $row_order {
         dict set track_y sd $net [expr {$tie_top + 1.0 + $k * $track_pitch}]
         incr k
     }
-    set rows($row) [dict create base $base tie_bottom $tie_bottom tie_top $tie_top tracks $track_y \
+    set rows($row) [dict create base $base tallest $tallest tie_bottom $tie_bottom tie_top $tie_top tracks $track_y \
         tie [dict get $spec tie] supply [dict get $spec supply]]
     set cursor($row) [expr {$row_left + 1.0}]
     set level [expr {$tie_top + 1.0 + [llength $sd_tracks] * $track_pitch + 0.8}]
@@ -220,7 +226,10 @@ foreach row $row_order {
 set transistor_top $level
 
 # OUTPUT STAGE
-# MN and MNB units alternate so that both mirrors see the same gradient
+# MNC and MC stand at the left end, next to the o spine. The MN and MNB units alternate so that
+# both mirrors see the same gradient.
+mos out_n MNC hv_nmos MNC o vcn y
+set after_cascode $cursor(out_n)
 set pattern {B N B B B N B B B N B B B B N B B B N B}
 set n_index 0
 set b_index 0
@@ -235,48 +244,50 @@ foreach unit $pattern {
 }
 if {$n_index != $mn_units || $b_index != $mnb_units} { error "mirror pattern does not give MN and MNB" }
 mos out_n SB hv_nmos SB y ph_b boost
-mos out_n MNC hv_nmos MNC o vcn y
 
-mos out_p MD hv_pmos MD x g vdd
 mos out_p MC hv_pmos MC o vcp x
+set after_mc $cursor(out_p)
+mos out_p MD hv_pmos MD x g vdd
 
 # SWITCHES, PHASE INVERTERS AND DELAY
-mos switch_n sin_dummy_na hv_nmos sin_dummy_n in ph_s_n in
-mos switch_n sin_n hv_nmos sin_n in ph_s s
-mos switch_n sin_dummy_nb hv_nmos sin_dummy_n s ph_s_n s
-mos switch_n sfb_dummy_nb hv_nmos sfb_dummy_n s ph_f_late_n s
-mos switch_n sfb_n hv_nmos sfb_n fb ph_f_late s
-mos switch_n sfb_dummy_na hv_nmos sfb_dummy_n fb ph_f_late_n fb
-mos switch_n saz_dummy_na hv_nmos saz_dummy_n g ph_az_n g
-mos switch_n saz_n hv_nmos saz_n g ph_az az
-mos switch_n saz_dummy_nb hv_nmos saz_dummy_n az ph_az_n az
+# SOUT stands at the left end, next to the o spine, and SAZ at the right end, beside the phase
+# inverters and nearest the g spine, away from the switches whose nodes follow the output level.
 mos switch_n sout_dummy_na hv_nmos sout_dummy_n o ph_f_n o
 mos switch_n sout_n hv_nmos sout_n o ph_f out
 mos switch_n sout_dummy_nb hv_nmos sout_dummy_n out ph_f_n out
+mos switch_n sfb_dummy_nb hv_nmos sfb_dummy_n s ph_f_late_n s
+mos switch_n sfb_n hv_nmos sfb_n fb ph_f_late s
+mos switch_n sfb_dummy_na hv_nmos sfb_dummy_n fb ph_f_late_n fb
+mos switch_n sin_dummy_na hv_nmos sin_dummy_n in ph_s_n in
+mos switch_n sin_n hv_nmos sin_n in ph_s s
+mos switch_n sin_dummy_nb hv_nmos sin_dummy_n s ph_s_n s
 mos switch_n ph_s_inv_n hv_nmos inv_n ph_s_n ph_s vss
 mos switch_n ph_az_inv_n hv_nmos inv_n ph_az_n ph_az vss
 mos switch_n ph_f_inv_n hv_nmos inv_n ph_f_n ph_f vss
 mos switch_n late_n hv_nmos late_n ph_f_late ph_f_n vss
 mos switch_n late_inv_n hv_nmos late_n ph_f_late_n ph_f_late vss
 mos switch_n down_n hv_nmos down_n sample_n ph_s vss
+mos switch_n saz_dummy_na hv_nmos saz_dummy_n g ph_az_n g
+mos switch_n saz_n hv_nmos saz_n g ph_az az
+mos switch_n saz_dummy_nb hv_nmos saz_dummy_n az ph_az_n az
 
-mos switch_p sin_dummy_pa hv_pmos sin_dummy_p in ph_s in
-mos switch_p sin_p hv_pmos sin_p in ph_s_n s
-mos switch_p sin_dummy_pb hv_pmos sin_dummy_p s ph_s s
-mos switch_p sfb_dummy_pb hv_pmos sfb_dummy_p s ph_f_late s
-mos switch_p sfb_p hv_pmos sfb_p fb ph_f_late_n s
-mos switch_p sfb_dummy_pa hv_pmos sfb_dummy_p fb ph_f_late fb
-mos switch_p saz_dummy_pa hv_pmos saz_dummy_p g ph_az g
-mos switch_p saz_p hv_pmos saz_p g ph_az_n az
-mos switch_p saz_dummy_pb hv_pmos saz_dummy_p az ph_az az
 mos switch_p sout_dummy_pa hv_pmos sout_dummy_p o ph_f o
 mos switch_p sout_p hv_pmos sout_p o ph_f_n out
 mos switch_p sout_dummy_pb hv_pmos sout_dummy_p out ph_f out
+mos switch_p sfb_dummy_pb hv_pmos sfb_dummy_p s ph_f_late s
+mos switch_p sfb_p hv_pmos sfb_p fb ph_f_late_n s
+mos switch_p sfb_dummy_pa hv_pmos sfb_dummy_p fb ph_f_late fb
+mos switch_p sin_dummy_pa hv_pmos sin_dummy_p in ph_s in
+mos switch_p sin_p hv_pmos sin_p in ph_s_n s
+mos switch_p sin_dummy_pb hv_pmos sin_dummy_p s ph_s s
 mos switch_p ph_s_inv_p hv_pmos inv_p ph_s_n ph_s vdd
 mos switch_p ph_az_inv_p hv_pmos inv_p ph_az_n ph_az vdd
 mos switch_p ph_f_inv_p hv_pmos inv_p ph_f_n ph_f vdd
 mos switch_p late_p hv_pmos late_p ph_f_late ph_f_n vdd
 mos switch_p late_inv_p hv_pmos late_p ph_f_late_n ph_f_late vdd
+mos switch_p saz_dummy_pa hv_pmos saz_dummy_p g ph_az g
+mos switch_p saz_p hv_pmos saz_p g ph_az_n az
+mos switch_p saz_dummy_pb hv_pmos saz_dummy_p az ph_az az
 
 # PLATE DRIVERS, LEVEL-DOWN AND MIDPOINT RESETS
 foreach bit {0 1 2 3 4} {
@@ -331,8 +342,8 @@ foreach row $row_order {
 # SPINES
 # One M4 spine per net that leaves its channel or is a port; those of the capacitor nets come
 # down from the capacitor block, the rest stand in a field left of the rows.
-set field_nets {vss vdd vddl in out fb o az ph_s ph_az ph_f ph_b trim0 trim1 trim2 trim3 trim4 done
-    vbn vbnb vcn vcp ph_s_n ph_az_n ph_f_n ph_f_late ph_f_late_n sample_n bit0_n bit1_n bit2_n bit3_n bit4_n}
+set field_nets {vss vdd vddl in out fb o ph_s ph_az ph_f trim0 trim1 trim2 trim3 trim4 done
+    vbn vbnb ph_s_n ph_az_n ph_f_n ph_f_late ph_f_late_n sample_n bit0_n bit1_n bit2_n bit3_n bit4_n}
 set spine_x [dict create]
 set k 0
 foreach net $field_nets {
@@ -340,6 +351,12 @@ foreach net $field_nets {
     incr k
 }
 set field_left [expr {$row_left - 2.0 - $k * $spine_pitch}]
+
+# ph_b, vcn, vcp and az take their spines beside their devices, so that their tracks stay short.
+dict set spine_x ph_b [list [expr {$cursor(out_n) - 0.75}]]
+dict set spine_x vcn [list [expr {$after_cascode - 0.75}]]
+dict set spine_x vcp [list [expr {$after_mc - 0.75}]]
+dict set spine_x az [list [expr {max($cursor(switch_n), $cursor(switch_p)) - 0.75}]]
 
 # CAPACITOR BLOCK GEOMETRY (centre of the trim array at cap_x, cap_y)
 set cap_x 0.0
