@@ -32,6 +32,9 @@ Vin in_source 0 PWL(0 1.5 4u 1.5 4.002u 0.5 8u 0.5 8.002u 2.5)
 Rin in_source in 10k
 
 * CORE, BIAS AND COLUMN
+* The bias block is not drawn. Its schematic is included here as the core's fixture, since a cell
+* listed without a layout leaves the row met on the schematic only.
+.include "$ROOT/cells/bias.spice"
 Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp bias
 Xcore vdd vddl 0 in out out o o g ph_s ph_az ph_f ph_b trim0 trim1 trim2 trim3 trim4 done
 + vbn vbnb vcn vcp core
