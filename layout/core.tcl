@@ -41,8 +41,14 @@ array set size {
     nor_p       {2 0.13 1}
     nor_n       {0.5 0.13 1}
 }
-# The generator puts the poly contact of a 0.3 um diffusion too near its source and drain contacts
-array set extra {reset_p {gate_to_polycont 0.3}}
+# The generator puts the poly contact of a 0.3 um diffusion too near its source and drain contacts.
+# SAZ gets no Metal2 along its source and drain, only a via at their top, because the two strips
+# side by side couple g to az (and so to o) by about 1 fF.
+array set extra {
+    reset_p {gate_to_polycont 0.3}
+    saz_n {viasrc 0 viadrn 0}
+    saz_p {viasrc 0 viadrn 0}
+}
 set mn_units 5
 set mnb_units 15
 set plate_size 20.8            ;# CS and CG plates
@@ -54,6 +60,7 @@ set trim_unit 1.15             ;# MIM.a and MIM.f allow 1.14 um, 1.30 um2
 set track_pitch 0.6            ;# M3 tracks in a channel
 set spine_pitch 0.5            ;# M4 spines
 set unit_pitch 2.95            ;# trim array
+set ring_gap 1.0               ;# extra space between the dummy ring and the inner units
 set plate_pitch 23.2           ;# CS and CG plates, 1.64 um of TopMetal1 between their covers
 set column_track_pitch 0.45    ;# M4 under a trim column
 set bus_pitch 1.0              ;# M3 buses under the trim array
@@ -135,7 +142,7 @@ proc mos {row name kind sizename drain gate source} {
     set generator sg13g2::sg13_$kind
     set finger [expr {double($width) / $fingers}]
     set parameters [list w $finger l $length nf $fingers m 1 guard 0 topc 0 botc 1 viagate 0]
-    if {[info exists extra($sizename)]} { lappend parameters {*}$extra($sizename) }
+    if {[info exists extra($sizename)]} { set parameters [dict merge $parameters $extra($sizename)] }
     set cell [device_cell $generator $parameters]
     set pitch [expr {$length + 0.38}]
     set half [expr {$fingers * $pitch / 2.0 + 0.15}]
@@ -148,7 +155,12 @@ proc mos {row name kind sizename drain gate source} {
     for {set column 0} {$column <= $fingers} {incr column} {
         set net [expr {$column % 2 == 0 ? $drain : $source}]
         set column_x [expr {$x + ($column - $fingers / 2.0) * $pitch}]
-        lappend pins [list $row sd $net $column_x $top]
+        if {[dict exists $parameters viasrc] && [dict get $parameters viasrc] == 0} {
+            via via1 $column_x [expr {$top - 0.12}]
+            lappend pins [list $row sd $net $column_x [expr {$top - 0.12}]]
+        } else {
+            lappend pins [list $row sd $net $column_x $top]
+        }
         # narrow contacts get Metal1 up to the M1.d area
         if {$finger < 0.6} {
             rect m1 [expr {$column_x - 0.15}] [expr {$bottom + $finger / 2.0}] [expr {$column_x + 0.15}] \
@@ -362,8 +374,8 @@ dict set spine_x az [list [expr {max($cursor(switch_n), $cursor(switch_p)) - 0.7
 set cap_x 0.0
 set columns 10
 set unit_rows 8
-set array_half_x [expr {$columns / 2.0 * $unit_pitch - ($unit_pitch - $trim_unit) / 2.0 + 0.6}]
-set array_half_y [expr {$unit_rows / 2.0 * $unit_pitch - ($unit_pitch - $trim_unit) / 2.0 + 0.6}]
+set array_half_x [expr {$columns / 2.0 * $unit_pitch - ($unit_pitch - $trim_unit) / 2.0 + 0.6 + $ring_gap}]
+set array_half_y [expr {$unit_rows / 2.0 * $unit_pitch - ($unit_pitch - $trim_unit) / 2.0 + 0.6 + $ring_gap}]
 set plate_m5 [expr {$plate_size + 1.2}]
 set cs_x [expr {$array_half_x + 2.0 + $plate_m5 / 2.0}]
 set cg_x [expr {$cs_x + $plate_pitch}]
@@ -455,8 +467,22 @@ foreach dimension {w l} {
     }
 }
 
-proc unit_x {i} { global cap_x unit_pitch; return [expr {$cap_x + ($i - 4.5) * $unit_pitch}] }
-proc unit_y {j} { global cap_y unit_pitch; return [expr {$cap_y + ($j - 3.5) * $unit_pitch}] }
+# The dummy ring stands ring_gap farther out. Its bottom plates are g, and at the plain pitch
+# their sidewall coupling gave the units along the edge 0.2 fF more to g than those inside.
+proc ring_offset {index last} {
+    global ring_gap
+    if {$index == 0} { return [expr {-$ring_gap}] }
+    if {$index == $last} { return $ring_gap }
+    return 0.0
+}
+proc unit_x {i} {
+    global cap_x unit_pitch columns
+    return [expr {$cap_x + ($i - ($columns - 1) / 2.0) * $unit_pitch + [ring_offset $i [expr {$columns - 1}]]}]
+}
+proc unit_y {j} {
+    global cap_y unit_pitch unit_rows
+    return [expr {$cap_y + ($j - ($unit_rows - 1) / 2.0) * $unit_pitch + [ring_offset $j [expr {$unit_rows - 1}]]}]
+}
 
 array set counted {}
 set column_nets {}
