@@ -501,12 +501,18 @@ dict for {symbol count} $unit_count {
     if {$counted($symbol) != $count} { error "trim map holds $counted($symbol) units of $symbol, not $count" }
 }
 
-# Drawn unit size: the MIM plate plus 0.6 um of Metal5 on each side
-select cell unit_0_0
-set drawn [box values]
-set drawn_width [expr {[lindex $drawn 2] - [lindex $drawn 0] - 1.2}]
-select clear
-if {abs($drawn_width - $trim_unit) > 0.001} { error "trim unit drawn $drawn_width um wide, not $trim_unit" }
+# Drawn size of a capacitor: its MIM plate with 0.6 um of Metal5 on each side
+proc check_size {instance plate} {
+    select cell $instance
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    foreach {name drawn} [list width [expr {$x2 - $x1 - 1.2}] height [expr {$y2 - $y1 - 1.2}]] {
+        if {abs($drawn - $plate) > 0.001} { error "$instance drawn with a plate $name of $drawn um, not $plate" }
+    }
+}
+for {set i 0} {$i < $columns} {incr i} {
+    for {set j 0} {$j < $unit_rows} {incr j} { check_size unit_${i}_$j $trim_unit }
+}
 
 # Top plates under one TopMetal1 sheet
 set sheet_x1 [expr {$cap_x - $array_half_x}]
@@ -569,6 +575,7 @@ foreach {name top_net bottom_net} {offset_bottom offset_mid plate_offset half_bo
     set bottom_x [lindex [dict get $spine_x $bottom_net] 0]
     set x $bottom_x
     put $unit_cell $name $x $series_y
+    check_size $name $trim_unit
     via via4 $bottom_x $series_y
     if {![info exists cap_attach($bottom_net,$bottom_x)]} { set cap_attach($bottom_net,$bottom_x) $series_y }
     set top_x [lindex [dict get $spine_x $top_net] 0]
@@ -615,6 +622,8 @@ foreach side {-1 1} {
     set cap_attach(vdd,$x) $attach
 }
 if {$placed_cs != $cs_plates || $placed_cg != $cg_plates} { error "plate count differs from CS and CG" }
+for {set k 0} {$k < $cs_plates} {incr k} { check_size cs_$k $plate_size }
+for {set k 0} {$k < $cg_plates} {incr k} { check_size cg_$k $plate_size }
 
 # g strap across the block and its drop between CS and CG
 rect m6 [expr {$cap_x - $cg_x}] [expr {$cap_y - 2.0}] [expr {$cap_x + $cg_x}] [expr {$cap_y + 2.0}]
