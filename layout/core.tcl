@@ -52,6 +52,8 @@ array set extra {
 set mn_units 5
 set mnb_units 15
 set plate_size 20.8            ;# CS and CG plates
+set cap_x 0.0                  ;# centre of the trim array
+set series_x 23.0              ;# series pairs, either side of the centre
 set cs_plates 4
 set cg_plates 6
 set trim_unit 1.15             ;# MIM.a and MIM.f allow 1.14 um, 1.30 um2
@@ -205,7 +207,7 @@ set row_spec {
            gate_tracks {trim0 trim1 trim2 trim3 trim4 sample_n done bit0_n bit1_n bit2_n bit3_n bit4_n
                         ph_s ph_az_n}
            sd_tracks {vddl bit0_n bit1_n bit2_n bit3_n bit4_n plate0 plate1 plate2 plate3 plate4
-                      plate_offset half_stack plate_half sample_n offset_mid half_mid}}
+                      plate_offset half_stack plate_half sample_n - offset_mid half_mid}}
 }
 
 # Row heights, from the bottom up
@@ -302,6 +304,9 @@ mos switch_p saz_p hv_pmos saz_p g ph_az_n az
 mos switch_p saz_dummy_pb hv_pmos saz_dummy_p az ph_az az
 
 # PLATE DRIVERS, LEVEL-DOWN AND MIDPOINT RESETS
+# The offset half reset stands first, under its series pair at the left end of the row
+mos logic_p reset_offset hv_pmos reset_p offset_mid ph_az_n vddl
+set cursor(logic_p) [expr {$cursor(logic_p) + 1.0}]
 foreach bit {0 1 2 3 4} {
     mos logic_n bit${bit}_nand_na lv_nmos nand_n bit${bit}_n trim$bit bit${bit}_stack
     mos logic_n bit${bit}_nand_nb lv_nmos nand_n bit${bit}_stack sample_n vss
@@ -319,7 +324,8 @@ mos logic_p half_nor_pb lv_pmos nor_p plate_half sample_n half_stack
 # The hv PMOS on vddl share the lv well, one thick-oxide spacing away
 set cursor(logic_p) [expr {$cursor(logic_p) + 1.0}]
 mos logic_p down_p hv_pmos down_p sample_n ph_s vddl
-mos logic_p reset_offset hv_pmos reset_p offset_mid ph_az_n vddl
+# The half step reset stands under its series pair, at the right end of the row
+set cursor(logic_p) [expr {max($cursor(logic_p), $cap_x + $series_x - 1.0)}]
 mos logic_p reset_half hv_pmos reset_p half_mid ph_az_n vddl
 
 # TIES AND WELLS
@@ -371,7 +377,6 @@ dict set spine_x vcp [list [expr {$after_mc - 0.75}]]
 dict set spine_x az [list [expr {max($cursor(switch_n), $cursor(switch_p)) - 0.75}]]
 
 # CAPACITOR BLOCK GEOMETRY (centre of the trim array at cap_x, cap_y)
-set cap_x 0.0
 set columns 10
 set unit_rows 8
 set array_half_x [expr {$columns / 2.0 * $unit_pitch - ($unit_pitch - $trim_unit) / 2.0 + 0.6 + $ring_gap}]
@@ -383,8 +388,9 @@ set cap_y [expr {$transistor_top + 3.0 + $plate_pitch + $plate_m5 / 2.0}]
 
 # Plate spines drop from the buses 2 um apart, so that the series midpoints and the half step
 # plate couple little to their neighbours. g comes down between CS and CG, away from all of them.
-set plate_spines {plate_offset -12.95 offset_mid -14.95 plate0 -16.95 plate1 -18.95
-                  plate_half 12.95 half_mid 14.95 plate2 16.95 plate3 18.95 plate4 20.95}
+set plate_spines {plate_offset -12.95 plate0 -14.95 plate1 -16.95
+                  plate_half 12.95 plate2 14.95 plate3 16.95 plate4 18.95
+                  offset_mid -25.05 half_mid 25.05}
 foreach {net offset} $plate_spines {
     dict set spine_x $net [list [expr {$cap_x + $offset}]]
 }
@@ -438,24 +444,28 @@ foreach key [array names span] {
             if {![info exists spine_high($net,$x)] || $track > $spine_high($net,$x)} { set spine_high($net,$x) $track }
         }
     }
+    # a track with one pin still needs the M3.d area
+    set high [expr {max($high, $low + 0.5)}]
     wire m3 $low $track $high $track
 }
 
 # TRIM ARRAY
-# Inner units by row (top row first), point-symmetric about the centre except the two singles
-# (bit 0 against one offset unit, the offset half against the calibration half). A ring of dummy
-# units with both plates on g surrounds them.
+# Inner units by row (top row first), point-symmetric about the centre except bit 0, which pairs
+# with one offset unit. A ring of dummy units surrounds them, and every dummy has both plates on
+# g. Two inner dummies (D) fill the grid in opposite corners, joined to the ring on Metal5, with
+# offset units beside them. A bottom plate on g adds to its neighbours' trim weight, even across
+# the ring gap, so the places along the ring are shared out in proportion to each bit's size.
 set unit_map {
-    {4 O 2 4 O 3 O 4}
-    {O 4 O 3 4 O 4 3}
-    {4 3 T 0 1 O 2 4}
-    {4 2 O 1 O H 3 4}
-    {3 4 O 4 3 O 4 O}
-    {4 O 3 O 4 2 O 4}
+    {4 O 2 O 4 3 O D}
+    {1 O 4 3 4 4 4 O}
+    {3 3 4 0 O O 2 4}
+    {4 2 O O O 4 3 3}
+    {O 4 4 4 3 4 O 1}
+    {D O 3 4 O 2 O 4}
 }
-set unit_net {4 plate4 3 plate3 2 plate2 1 plate1 0 plate0 O plate_offset T offset_mid H half_mid}
-set unit_count {4 16 3 8 2 4 1 2 0 1 O 15 T 1 H 1}
-set bus_order {plate4 plate3 plate2 plate1 plate0 half_mid offset_mid plate_offset}
+set unit_net {4 plate4 3 plate3 2 plate2 1 plate1 0 plate0 O plate_offset D g}
+set unit_count {4 16 3 8 2 4 1 2 0 1 O 15 D 2}
+set bus_order {plate4 plate3 plate2 plate1 plate0 plate_offset}
 
 # The generator clamps a cap_cmim to wmin and lmin, and with its default 0.2 um inset of the
 # MIM contact a 1.15 um plate gets no Vmim at all, so both are passed.
@@ -494,6 +504,14 @@ for {set i 0} {$i < $columns} {incr i} {
         if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $unit_rows - 1} { continue }
         set symbol [lindex $unit_map [expr {$unit_rows - 2 - $j}] [expr {$i - 1}]]
         incr counted($symbol)
+        if {$symbol eq "D"} {
+            set corner_i [expr {$i < $columns / 2 ? 0 : $columns - 1}]
+            set corner_j [expr {$j < $unit_rows / 2 ? 0 : $unit_rows - 1}]
+            set reach [expr {$trim_unit / 2.0 + 0.6}]
+            rect m5 [expr {min($x, [unit_x $corner_i]) - $reach}] [expr {min($y, [unit_y $corner_j]) - $reach}] \
+                [expr {max($x, [unit_x $corner_i]) + $reach}] [expr {max($y, [unit_y $corner_j]) + $reach}]
+            continue
+        }
         dict lappend column_nets $i [dict get $unit_net $symbol] $y
     }
 }
@@ -567,31 +585,55 @@ foreach net $bus_order {
     set cap_attach($net,$x) $bus_y
 }
 
-# SERIES HALF UNITS
-# Their top plates are not g, so they sit below the array on TopMetal1 islands of their own.
-set series_y [expr {$cap_y - 25.0}]
-set pad_y [expr {$series_y - 3.0}]
-foreach {name top_net bottom_net} {offset_bottom offset_mid plate_offset half_bottom half_mid plate_half} {
-    set bottom_x [lindex [dict get $spine_x $bottom_net] 0]
-    set x $bottom_x
-    put $unit_cell $name $x $series_y
-    check_size $name $trim_unit
-    via via4 $bottom_x $series_y
-    if {![info exists cap_attach($bottom_net,$bottom_x)]} { set cap_attach($bottom_net,$bottom_x) $series_y }
-    set top_x [lindex [dict get $spine_x $top_net] 0]
+# SERIES PAIRS
+# The offset half and the half step are each two units in series. Their midpoints must carry as
+# little else as possible, since every femtofarad there shrinks the half unit, so each pair stands
+# on its own below a CS column, right above its reset PMOS. The upper unit has its top plate on
+# g, tied up to the CS cover. The lower unit has its top plate on a TopMetal1 island, joined to the
+# upper unit's bottom plate by a Metal5 link on the outer side, where the midpoint drops to its
+# reset. The lower unit's bottom plate goes over on M3 to its plate spine.
+set plate_half_m5 [expr {$plate_m5 / 2.0}]
+set cover [expr {$plate_size / 2.0 + 0.3}]
+set upper_y [expr {$cap_y - $plate_pitch / 2.0 - $plate_half_m5 - 2.4}]
+set lower_y [expr {$upper_y - 3.5}]
+foreach {side upper lower mid plate} {-1 offset_top offset_bottom offset_mid plate_offset
+                                      1 half_top half_bottom half_mid plate_half} {
+    set x [expr {$cap_x + $side * $series_x}]
+    set link_x [expr {$x + $side * 2.05}]
+    if {abs([lindex [dict get $spine_x $mid] 0] - $link_x) > 0.001} { error "$mid spine is not under its link" }
+    put $unit_cell $upper $x $upper_y
+    put $unit_cell $lower $x $lower_y
+    check_size $upper $trim_unit
+    check_size $lower $trim_unit
+
+    # upper top plate to the CS cover above
+    rect m6 [expr {$x - 0.82}] [expr {$upper_y - 0.82}] [expr {$x + 0.82}] \
+        [expr {$cap_y - $plate_pitch / 2.0 - $cover + 0.5}]
+
+    # midpoint: link, TopVia1 under the island, via4 down to the reset spine
+    rect m5 [expr {min($x, $link_x - 0.35)}] [expr {$upper_y - 0.5}] [expr {max($x, $link_x + 0.35)}] [expr {$upper_y + 0.5}]
+    rect m5 [expr {$link_x - 0.35}] [expr {$lower_y - 0.4}] [expr {$link_x + 0.35}] [expr {$upper_y + 0.5}]
+    square via5 $link_x $lower_y 0.31
     # TopMetal1 encloses TopVia1 by 0.42 um (TV1.d)
-    rect m6 [expr {min($x - 0.82, $top_x - 0.63)}] [expr {$pad_y - 0.63}] \
-        [expr {max($x + 0.82, $top_x + 0.63)}] [expr {$series_y + 0.82}]
-    square m5 $top_x $pad_y 0.31
-    square via5 $top_x $pad_y 0.31
-    via via4 $top_x $pad_y
+    rect m6 [expr {min($x - 0.82, $link_x - 0.63)}] [expr {$lower_y - 0.82}] \
+        [expr {max($x + 0.82, $link_x + 0.63)}] [expr {$lower_y + 0.82}]
+    set drop_y [expr {$lower_y + 1.7}]
+    via via4 $link_x $drop_y
+    set cap_attach($mid,$link_x) $drop_y
+
+    # lower bottom plate to its plate spine
+    set plate_x [lindex [dict get $spine_x $plate] 0]
+    via via4 $x $lower_y
+    via via3 $x $lower_y
+    square m4 $x $lower_y 0.22
+    wire m3 $x $lower_y $plate_x $lower_y
+    via via3 $plate_x $lower_y
+    if {![info exists cap_attach($plate,$plate_x)]} { set cap_attach($plate,$plate_x) $lower_y }
 }
 
 # SAMPLING AND FEEDBACK PLATES
 # CS (bottom plates on s) in the columns beside the array, CG (bottom plates on vdd) outside them
 set plate_cell [device_cell sg13g2::cap_cmim [list w $plate_size l $plate_size]]
-set plate_half_m5 [expr {$plate_m5 / 2.0}]
-set cover [expr {$plate_size / 2.0 + 0.3}]
 set cs_ys [list [expr {$cap_y - $plate_pitch / 2.0}] [expr {$cap_y + $plate_pitch / 2.0}]]
 set cg_ys [list [expr {$cap_y - $plate_pitch}] $cap_y [expr {$cap_y + $plate_pitch}]]
 set placed_cs 0
