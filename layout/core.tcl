@@ -61,7 +61,7 @@ set trim_unit 1.15             ;# MIM.a and MIM.f allow 1.14 um, 1.30 um2
 # PITCHES AND SPACINGS (um)
 set track_pitch 0.6            ;# M3 tracks in a channel
 set spine_pitch 0.5            ;# M4 spines
-set unit_pitch 2.95            ;# trim array
+set unit_pitch 3.3             ;# trim array, 1.64 um of TopMetal1 between the row strips
 set ring_gap 1.0               ;# extra space between the dummy ring and the inner units
 set plate_pitch 23.2           ;# CS and CG plates, 1.64 um of TopMetal1 between their covers
 set column_track_pitch 0.45    ;# M4 under a trim column
@@ -532,12 +532,21 @@ for {set i 0} {$i < $columns} {incr i} {
     for {set j 0} {$j < $unit_rows} {incr j} { check_size unit_${i}_$j $trim_unit }
 }
 
-# Top plates under one TopMetal1 sheet
+# Top plates on one TopMetal1 strip a row, joined over the ring's side columns. A sheet over the
+# whole array put TopMetal1 over every bottom plate's margin and gave each unit about 0.5 fF more
+# to g, so the step came out 22% above the design value.
 set sheet_x1 [expr {$cap_x - $array_half_x}]
 set sheet_x2 [expr {$cap_x + $array_half_x}]
 set sheet_y1 [expr {$cap_y - $array_half_y}]
 set sheet_y2 [expr {$cap_y + $array_half_y}]
-rect m6 $sheet_x1 $sheet_y1 $sheet_x2 $sheet_y2
+for {set j 0} {$j < $unit_rows} {incr j} {
+    rect m6 [expr {[unit_x 0] - 0.82}] [expr {[unit_y $j] - 0.82}] [expr {[unit_x [expr {$columns - 1}]] + 0.82}] \
+        [expr {[unit_y $j] + 0.82}]
+}
+foreach i [list 0 [expr {$columns - 1}]] {
+    rect m6 [expr {[unit_x $i] - 0.82}] [expr {[unit_y 0] - 0.82}] [expr {[unit_x $i] + 0.82}] \
+        [expr {[unit_y [expr {$unit_rows - 1}]] + 0.82}]
+}
 
 # Dummy ring: bottom plates joined on Metal5 and tied up to the sheet
 set ring_half [expr {$trim_unit / 2.0 + 0.6}]
@@ -667,8 +676,12 @@ if {$placed_cs != $cs_plates || $placed_cg != $cg_plates} { error "plate count d
 for {set k 0} {$k < $cs_plates} {incr k} { check_size cs_$k $plate_size }
 for {set k 0} {$k < $cg_plates} {incr k} { check_size cg_$k $plate_size }
 
-# g strap across the block and its drop between CS and CG
-rect m6 [expr {$cap_x - $cg_x}] [expr {$cap_y - 2.0}] [expr {$cap_x + $cg_x}] [expr {$cap_y + 2.0}]
+# g straps from the array's side columns out to CG, and the drop between CS and CG
+foreach side {-1 1} {
+    set inner [expr {$cap_x + $side * ($array_half_x - $ring_gap - 0.6)}]
+    set outer [expr {$cap_x + $side * $cg_x}]
+    rect m6 [expr {min($inner, $outer)}] [expr {$cap_y - 2.0}] [expr {max($inner, $outer)}] [expr {$cap_y + 2.0}]
+}
 set g_x [lindex [dict get $spine_x g] 0]
 set g_y [expr {$cap_y - 1.0}]
 square m5 $g_x $g_y 0.31
