@@ -80,3 +80,65 @@ Benches and logic
 - **Loop bench operating point.** After the vbp sink was corrected, the first operating point of the loop
   bench (sampling state) failed at tt in gmin and source stepping, although the core does not use vbp. The
   bench now gives g and o a nodeset at their sampled level (vdd - 0.6 V), and all three corners converge.
+
+Layout
+------
+
+The core is drawn by layout/core.tcl from the kit's Magic generators and checked by
+`signoff run signoff/core.toml`. Figures in this section come from the extracted core unless they
+are marked as schematic. The core-alone figures are from `signoff sim signoff/core.toml core_slot`,
+the channel figures from `signoff sim signoff/column.toml channel`, both on the layout of the
+commit that names the fix.
+
+- **Generated cells merged.** Magic names a generated device cell by a short hash of its parameter
+  values. The 8 um two-finger SOUT PMOS and the 4 um dummies got the same name, both were drawn into
+  one cell, and the first extraction found vdd shorted to six ports. The script renames every
+  generated cell before it makes the next one.
+- **No Vmim in the trim unit (MIM.h).** With its default 0.2 um inset of the MIM contact, the
+  generator leaves 0.75 um for the Vmim array at a 1.15 um plate, too little for one 0.42 um via
+  inside 0.36 um of MIM, so no via was written. The unit is generated with the inset at zero.
+- **Gate contact beside narrow diffusions (M2.b, M1.b, M1.d).** At 0.5 um (lv) the generator's gate
+  Metal2 pad came within 0.12 um of the source and drain Metal2, and the 0.3 um reset PMOS had its
+  poly contact 0.16 um from its source and drain Metal1, which were also under the M1.d area. Gates
+  are now contacted through a Metal1 stub and a via 0.5 um below the poly contact, the reset PMOS
+  gets a larger gate-to-contact distance, and narrow contacts get more Metal1.
+- **Via enclosure under the trim units (M5.c1, TV1.d, TM1.a).** Six M4 tracks under a column put the
+  outer vias past the bottom plates, so a column now takes at most five tracks, centred. The
+  TopMetal1 of the series units is wide enough to enclose TopVia1 by 0.42 um.
+- **Estimated wire loads.** LVS refuses the ideal capacitors of the schematic's wire-load estimates,
+  so they have left cells/core.spice. The extracted netlist carries the wiring in their place.
+- **Untrimmed error moving with the level.** In the first extraction the core alone at its start
+  code ended 2.8 mV high after a falling full-scale step and 5.3 mV low after a rising one (tt),
+  against -0.6 and -0.5 mV on the schematic. Hand runs of the bench's deck with the extracted
+  capacitors removed net by net showed two causes. The ph_b, vbnb, vbn and vcn tracks ran side by
+  side for 60 um in the output row's gate channel (7.7 fF from ph_b to vbnb and to vcn), and g was
+  coupled to az, o and fb (2.9, 0.8 and 0.9 fF) by neighbouring tracks and by the long parallel
+  Metal2 of SAZ. The bias lines now keep an empty track from anything that switches, the ph_b, vcn,
+  vcp and az spines stand beside their devices, g takes a track that no other riser crosses, the
+  devices of a row are aligned at the top, SAZ stands at the row end beside the phase inverters, and
+  SAZ has no Metal2 along its source and drain. g to az is now 1.2 fF, and apart from s, whose
+  coupling only adds to CS, no other net that follows the output level couples 0.1 fF to g.
+- **g beside the half step plate.** The g spine first ran 1 um from the plate_half spine for 30 um
+  (2.5 fF, enough to make the half step more than a whole step). g now drops between CS and CG, and
+  the plate spines stand 2 um apart.
+- **Series midpoints loaded by wiring.** With the upper units of the two series pairs inside the
+  array, each midpoint reached its reset PMOS over column tracks, buses and spines, and carried 12 to
+  17 fF, half of it to switching plates (4.6 fF from the half step midpoint to plate_offset). The
+  half step shrank to about 0.2 of a step. Each pair now stands on its own below a CS column, right
+  above its reset PMOS at the end of the logic row, and the midpoints carry about 4 fF. The two
+  grid places are taken by dummies tied to the ring.
+- **Edge units heavier.** Units next to the dummy ring (bottom plates on g) had about 0.2 fF more to
+  g than inner units, which made bit 4 about 0.4 LSB heavier than the lower bits together. The ring
+  stands 1 um farther out, and the places along it are shared out in proportion to each bit's size.
+  The extracted weights now give a differential nonlinearity within 0.12 LSB at every bit
+  transition.
+- **Trim unit larger than drawn.** TopMetal1 cannot be narrower than 1.64 um, so it overhangs every
+  1.15 um unit onto its bottom plate. Extraction gives each unit about 0.42 fF to g beyond the
+  cap_cmim model (0.47 fF under a TopMetal1 sheet, which is now a strip a row), and the step
+  measured in the channel is about 20% above the schematic's. The half step, two units in series,
+  gains less, so it is about a third of a step. Not fixed in the layout: it needs a sizing change of
+  CS or of the half unit in the schematic.
+- **Bias for the core-alone bench.** Listing the bias block in signoff/core.toml with an empty
+  layout let the bench run, but the row was then judged as met on the schematic only. The deck now
+  includes cells/bias.spice itself as the core's fixture, and signoff notes its 21 devices as kit
+  devices in no layout.
