@@ -138,7 +138,54 @@ commit that names the fix.
   measured in the channel is about 20% above the schematic's. The half step, two units in series,
   gains less, so it is about a third of a step. Not fixed in the layout: it needs a sizing change of
   CS or of the half unit in the schematic.
+- **Calibration residual at ss_cold.** On the extracted core (channel at every corner, commit of the
+  TopMetal1 strips) the untrimmed error of slot 2 at ss_cold is +0.45 mV, where the schematic gave
+  -0.87 mV. The comparator decides it as below the input, its threshold after the cold start being
+  the one found in the design review (finding 10), so the search drops bit 4 and ends at code 15
+  with 1.16 steps left. Not fixed: the row stands in signoff/pending until the comparator's memory
+  of the cold start is removed.
 - **Bias for the core-alone bench.** Listing the bias block in signoff/core.toml with an empty
   layout let the bench run, but the row was then judged as met on the schematic only. The deck now
   includes cells/bias.spice itself as the core's fixture, and signoff notes its 21 devices as kit
   devices in no layout.
+
+The extracted core in the channel bench, against the schematic figures of the whole run of
+2026-12-19:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - schematic tt
+   * - error_mv
+     - 1.70
+     - 1.96
+     - 2.27
+     - 1.00
+   * - settle_us
+     - 1.27
+     - 1.23
+     - 1.34
+     - 1.27
+   * - residual_steps
+     - 0.68
+     - 1.16
+     - 0.90
+     - 0.88
+   * - opening_mv
+     - 0.41
+     - 0.45
+     - 0.36
+     - 0.57
+   * - step_mv
+     - 1.18
+     - 1.05
+     - 1.31
+     - 0.99
+
+The core alone (core_slot, start code, half step off) ends 2.15, 1.35 and 6.35 mV from the input at
+tt, ss_cold and ff_hot, against 0.64, 1.10 and 3.15 mV on the schematic. The drawn core is
+128.45 x 229.65 um (29,500 um2), with 1,173 fF of extracted wiring capacitance.
