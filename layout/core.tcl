@@ -1,6 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# with GDS_OUT set to the output file.
-
 # DEVICE SIZES (from cells/core.spice, width and length in um)
 # A device is {width length fingers}. Fingers are kept at 15 um or less, so every part of a
 # diffusion lies within the 20 um that LU.a and LU.b allow from the tie above its row.
@@ -73,7 +70,7 @@ snap internal
 cellname create core
 load core
 select top cell
-set output $env(GDS_OUT)
+set output $env(GDS_OUT)         ;# set by make layout
 
 proc um {value} { return [format "%.3fum" $value] }
 
@@ -143,6 +140,7 @@ proc mos {row name kind sizename drain gate source} {
     lassign $size($sizename) width length fingers
     set generator sg13g2::sg13_$kind
     set finger [expr {double($width) / $fingers}]
+    if {$finger > [dict get $rows($row) tallest] + 0.001} { error "$name has fingers taller than row $row allows" }
     set parameters [list w $finger l $length nf $fingers m 1 guard 0 topc 0 botc 1 viagate 0]
     if {[info exists extra($sizename)]} { set parameters [dict merge $parameters $extra($sizename)] }
     set cell [device_cell $generator $parameters]
@@ -354,7 +352,6 @@ foreach row $row_order {
     set tie_x [expr {$row_left - 0.3}]
     set tie_y [expr {($bottom + $top) / 2.0}]
     lappend pins [list $row tie $supply $tie_x $tie_y]
-    set rows($row) $info
 }
 
 # SPINES
@@ -368,7 +365,6 @@ foreach net $field_nets {
     dict set spine_x $net [list [expr {$row_left - 2.0 - $k * $spine_pitch}]]
     incr k
 }
-set field_left [expr {$row_left - 2.0 - $k * $spine_pitch}]
 
 # ph_b, vcn, vcp and az take their spines beside their devices, so that their tracks stay short.
 dict set spine_x ph_b [list [expr {$cursor(out_n) - 0.75}]]
