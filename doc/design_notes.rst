@@ -130,13 +130,13 @@ commit that names the fix.
 - **Edge units heavier.** Units next to the dummy ring (bottom plates on g) had about 0.2 fF more to
   g than inner units, which made bit 4 about 0.4 LSB heavier than the lower bits together. The ring
   stands 1 um farther out, and the places along it are shared out in proportion to each bit's size.
-  The extracted weights now give a differential nonlinearity within 0.12 LSB at every bit
-  transition.
+  Estimated from the extracted capacitances, the differential nonlinearity is now within 0.12 LSB
+  at every bit transition.
 - **Trim unit larger than drawn.** TopMetal1 cannot be narrower than 1.64 um, so it overhangs every
   1.15 um unit onto its bottom plate. Extraction gives each unit about 0.42 fF to g beyond the
   cap_cmim model (0.47 fF under a TopMetal1 sheet, which is now a strip a row), and the step
-  measured in the channel is about 20% above the schematic's. The half step, two units in series,
-  gains less, so it is about a third of a step. Not fixed in the layout: it needs a sizing change of
+  measured in the channel is 18 to 26% above the schematic's. The half step, two units in series,
+  gains less, so it is about a third of a step (estimated from the extracted capacitances). Not fixed in the layout: it needs a sizing change of
   CS or of the half unit in the schematic.
 - **Calibration residual at ss_cold.** On the extracted core (channel at every corner, commit of the
   TopMetal1 strips) the untrimmed error of slot 2 at ss_cold is +0.45 mV, where the schematic gave
