@@ -136,8 +136,8 @@ commit that names the fix.
   1.15 um unit onto its bottom plate. Extraction gives each unit about 0.42 fF to g beyond the
   cap_cmim model (0.47 fF under a TopMetal1 sheet, which is now a strip a row), and the step
   measured in the channel is 18 to 26% above the schematic's. The half step, two units in series,
-  gains less, so it is about a third of a step (estimated from the extracted capacitances). Not fixed in the layout: it needs a sizing change of
-  CS or of the half unit in the schematic.
+  gains less, so it is about a third of a step (estimated from the extracted capacitances). Not
+  fixed in the layout: it needs a sizing change of CS or of the half unit in the schematic.
 - **Calibration residual at ss_cold.** On the extracted core (channel at every corner, commit of the
   TopMetal1 strips) the untrimmed error of slot 2 at ss_cold is +0.45 mV, where the schematic gave
   -0.87 mV. The comparator decides it as below the input, its threshold after the cold start being
