@@ -6,8 +6,8 @@ import numpy as np
 
 SLOT = 4e-6
 SLOT_END = 1e-9  # just before the boundary, where the next input level begins
-FEEDBACK_END = 3.98e-6
-BEFORE_OPENING = 3.96e-6  # 20 ns before ph_f falls and SOUT and SFB open
+FEEDBACK_END = 3.75e-6
+BEFORE_OPENING = 3.73e-6  # 20 ns before ph_f falls and SOUT and SFB open
 SAZ_OPEN = 0.45e-6
 SETTLE_BAND = 8e-3
 
@@ -227,6 +227,8 @@ def offset(wave):
     return {
         "offset_mv": offset_mv(wave),
         "untrimmed_mv": untrimmed_mv(wave),
+        "residual_steps": residual_steps(wave),
+        "cal_slots": cal_slots(wave),
         "code": final_code(wave),
     }
 

@@ -64,8 +64,8 @@ def test_error_worst_in_both_orders():
     assert slots.error_mv(make_wave(errors={9: 3e-3, 12: -4e-3})) == pytest.approx(4.0, abs=1e-6)
 
 
-def opening_move(wave, slot, move):
-    wave["column"][in_slot(wave, slot, 3.985e-6, SLOT + 1e-12)] += move
+def opening_move(wave, slot, move, start=3.76e-6):
+    wave["column"][in_slot(wave, slot, start, SLOT + 1e-12)] += move
 
 
 def test_opening_move_is_the_change_after_ph_f_falls():
@@ -73,6 +73,13 @@ def test_opening_move_is_the_change_after_ph_f_falls():
     opening_move(wave, 9, -0.6e-3)
     assert slots.opening_mv(wave) == pytest.approx(0.6, abs=1e-6)
     assert slots.error_mv(wave) == pytest.approx(2.4, abs=1e-6)
+
+
+def test_opening_move_starts_20_ns_before_ph_f_falls():
+    wave = make_wave()
+    opening_move(wave, 9, 0.5e-3, start=3.74e-6)
+    opening_move(wave, 12, 2e-3, start=3.72e-6)
+    assert slots.opening_mv(wave) == pytest.approx(0.5, abs=1e-6)
 
 
 def test_opening_move_worst_in_both_orders():
@@ -132,7 +139,15 @@ def test_settling_counts_a_late_excursion():
 
 def test_settling_never_reached():
     wave = make_wave(errors={11: 9e-3})
-    assert slots.settle_us(wave) == pytest.approx(3.98, abs=1e-6)
+    assert slots.settle_us(wave) == pytest.approx(3.75, abs=1e-6)
+
+
+def test_settling_ends_when_ph_f_falls():
+    wave = make_wave()
+    settle_from(wave, 10, 0.1e-6)
+    wave["column"][in_slot(wave, 10, 3.6e-6, 3.7e-6)] += 20e-3
+    wave["column"][in_slot(wave, 11, 3.76e-6, 3.9e-6)] += 20e-3
+    assert slots.settle_us(wave) == pytest.approx(3.7, abs=2e-3)
 
 
 # CALIBRATION
@@ -253,7 +268,14 @@ def test_good_file_end_to_end(capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["offset_mv"]) == pytest.approx(0.4, abs=1e-6)
     assert float(printed["untrimmed_mv"]) == pytest.approx(-8.2, abs=1e-6)
+    assert float(printed["residual_steps"]) == pytest.approx(0.3, abs=1e-6)
+    assert int(printed["cal_slots"]) == 7
     assert int(printed["code"]) == 9
+
+
+def test_late_file_fails(capsys):
+    assert slots.main(["slots.py", "offset", str(CASES / "offset_late.txt")]) == 1
+    assert "done is still low" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("case", ["offset_garbled.txt", "offset_short.txt", "offset_no_done.txt",

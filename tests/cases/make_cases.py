@@ -21,20 +21,20 @@ def error_at(time):
     return ERRORS.get(slot, 0.0)
 
 
-def columns():
+def columns(done_at=DONE_AT):
     times = []
     for slot in range(1, 9):
         start = (slot - 1) * SLOT
         times += [start, start + FEEDBACK_START, slot * SLOT - 2e-9]
-    times += [24.2e-6, DONE_AT, 32e-6]
+    times += [done_at - 10e-9, done_at, 32e-6]
     times = np.array(sorted(set(np.round(np.array(times), 12))))
 
     wave = {"time": times}
     wave["column"] = np.array([1.5 + error_at(time) for time in times])
     wave["in_source"] = np.full_like(times, 1.5)
     wave["vddl"] = np.full_like(times, VDDL)
-    wave["done"] = np.where(times >= DONE_AT, VDDL, 0.0)
-    code = np.where(times >= DONE_AT, FINAL_CODE, 16)
+    wave["done"] = np.where(times >= done_at, VDDL, 0.0)
+    code = np.where(times >= done_at, FINAL_CODE, 16)
     for bit in range(5):
         wave[f"trim{bit}"] = np.where((code >> bit) & 1, VDDL, 0.0)
     return wave
@@ -56,6 +56,7 @@ def main():
     write("offset_good.txt", wave)
     write("offset_short.txt", wave, rows=wave["time"] < 20e-6)
     write("offset_no_done.txt", {name: values for name, values in wave.items() if name != "done"})
+    write("offset_late.txt", columns(done_at=DONE_AT + SLOT))
 
     # Line 8 overwritten across the column and in_source fields with a NaN as some runtimes print it
     lines = (CASES / "offset_good.txt").read_text().splitlines()
