@@ -6,6 +6,16 @@ XMazn az_b cmp_az vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMselp sel_b cmp_sel vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMseln sel_b cmp_sel vss vss sg13_hv_nmos w=0.5u l=0.45u
 
+* PLATE A SELECTION, GATED BY EN
+* Once done is high, hold keeps plate A on in whatever cmp_sel does, so nothing of the comparator
+* reaches the held column after calibration.
+XMgate_pa sel_stack sel_b vdd vdd sg13_hv_pmos w=2u l=0.4u
+XMgate_pb sel_on hold sel_stack vdd sg13_hv_pmos w=2u l=0.4u
+XMgate_na sel_on sel_b vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMgate_nb sel_on hold vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMoffp sel_off sel_on vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMoffn sel_off sel_on vss vss sg13_hv_nmos w=0.5u l=0.45u
+
 * SLOW CLOSE OF THE AUTO-ZERO SWITCHES
 * The gates can sit far from the outputs when auto-zero starts (after power-up or an overload), and a fast
 * switch would share their 384 fF with the outputs at once. az_on rises in about 250 ns so the diode
@@ -16,10 +26,10 @@ XMonn az_on az_b vss vss sg13_hv_nmos w=2u l=0.45u
 XCon az_on vss cap_cmim w=10u l=10u                     $ 150 fF, 2 uA ramps it in 250 ns
 
 * PLATE A, IN OR OUT
-XMain pa sel_b in vss sg13_hv_nmos w=1u l=0.45u          $ passes the low half of 0.5 to 2.5 V
-XMaip pa cmp_sel in vdd sg13_hv_pmos w=2u l=0.4u         $ passes the high half
-XMaon pa cmp_sel out vss sg13_hv_nmos w=1u l=0.45u
-XMaop pa sel_b out vdd sg13_hv_pmos w=2u l=0.4u
+XMain pa sel_off in vss sg13_hv_nmos w=1u l=0.45u        $ passes the low half of 0.5 to 2.5 V
+XMaip pa sel_on in vdd sg13_hv_pmos w=2u l=0.4u          $ passes the high half
+XMaon pa sel_on out vss sg13_hv_nmos w=1u l=0.45u
+XMaop pa sel_off out vdd sg13_hv_pmos w=2u l=0.4u
 
 * PLATE B, ALWAYS ON IN
 * A closed gate keeps plate B's source resistance equal to plate A's, so a move of in reaches both gates alike.
@@ -62,6 +72,8 @@ Cw_ga ga vss 5f
 Cw_gb gb vss 5f
 Cw_pa pa vss 8f
 Cw_pb pb vss 8f
+Cw_sel_on sel_on vss 3f
+Cw_sel_off sel_off vss 3f
 Cw_tail tail vss 5f
 Cw_outp outp vss 10f
 Cw_outn outn vss 10f
