@@ -15,6 +15,12 @@ XM6 lo2 lo1 vddl vddl sg13_lv_pmos w=2u l=0.25u
 XMp1 lo1 cmp_clk vddl vddl sg13_lv_pmos w=0.3u l=4u
 XMp2 lo2 cmp_clk vddl vddl sg13_lv_pmos w=0.3u l=4u
 
+* INNER NODE EQUALIZER
+* After an overload one inner node is left near 0 and the other near 1.3 V, and without precharge they
+* recover over microseconds, so the next decision followed the last one. Shorting x1 to x2 while
+* cmp_clk is low removes that memory without the common-mode kick of a precharge.
+XMeq x1 cmp_clk x2 vddl sg13_lv_pmos w=1u l=0.13u
+
 * SET AND RESET BUFFERS
 * Inverters keep the SR latch's state off lo1 and lo2, which would otherwise carry a few millivolts of hysteresis.
 XMsp set lo1 vddl vddl sg13_lv_pmos w=0.5u l=0.13u
@@ -39,6 +45,8 @@ XMon dec qb vss vss sg13_lv_nmos w=1u l=0.13u
 * WIRE LOADS (estimates)
 Cw_lo1 lo1 vss 3f
 Cw_lo2 lo2 vss 3f
+Cw_x1 x1 vss 2f
+Cw_x2 x2 vss 2f
 Cw_set set vss 2f
 Cw_reset reset vss 2f
 Cw_q q vss 2f
