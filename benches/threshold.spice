@@ -42,17 +42,21 @@ save v(dec) v(out) v(in) v(vddl)
 
 * approach 1: cold start, 2: after "above", 3: after "below"
 foreach approach 1 2 3
+  set failed = 0
   if $approach = 1
     alterparam cold = 1
     alterparam first = 0.5
+    set first_above = 1
   end
   if $approach = 2
     alterparam cold = 0
     alterparam first = 0.5
+    set first_above = 1
   end
   if $approach = 3
     alterparam cold = 0
     alterparam first = -0.5
+    set first_above = 0
   end
 
   * BISECTION ON THE LEVEL
@@ -74,9 +78,16 @@ foreach approach 1 2 3
       tran 2n 7.99u 0 20n
     end
 
-    * dec at the end of the run, out - in before auto-zero ends in the second slot
+    * dec after each strobe, out - in before auto-zero ends in the second slot
     let last = length(time) - 1
     let above = v(dec)[last] gt (v(vddl)[last] / 2)
+    let after_first = (time gt 3.975e-6) * (time lt 3.995e-6)
+    let dec_first = mean(after_first * v(dec)) / mean(after_first)
+    let first_decision = dec_first gt (v(vddl)[last] / 2)
+    if first_decision ne $first_above
+      echo "approach $approach: the first slot did not decide as set"
+      set failed = 1
+    end
     let window = (time gt 7.30e-6) * (time lt 7.44e-6)
     let held = mean(window * (v(out) - v(in))) / mean(window) * 1000
     echo "approach $approach level $level held $&held above $&above"
@@ -96,14 +107,16 @@ foreach approach 1 2 3
   if abs(threshold) > 0.44
     echo "threshold of approach $approach lies at or beyond the end of the search, $&threshold mV"
   end
-  if $approach = 1
-    echo "threshold_cold_mv = $&threshold"
-  end
-  if $approach = 2
-    echo "threshold_above_mv = $&threshold"
-  end
-  if $approach = 3
-    echo "threshold_below_mv = $&threshold"
+  if $failed = 0
+    if $approach = 1
+      echo "threshold_cold_mv = $&threshold"
+    end
+    if $approach = 2
+      echo "threshold_above_mv = $&threshold"
+    end
+    if $approach = 3
+      echo "threshold_below_mv = $&threshold"
+    end
   end
 end
 .endc
