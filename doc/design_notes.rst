@@ -4,7 +4,10 @@ Design notes
 Each entry is a failure met while the first cut was built, with its cause and the fix that is now in
 the sources. Every figure is from the schematic. Figures that describe a failure come from the development
 decks of each block at the corner named, which are not kept. Figures after a fix come from the whole
-`signoff run signoff/column.toml` of 2026-12-19 unless another run is named.
+`signoff run signoff/column.toml` of 2026-12-19 unless another run is named. The comparator and calibration
+entries from "Decision that follows the last one" on come from `signoff sim` runs of 2026-12-20 of the
+channel, threshold and offset benches (schematic), and the failures they describe from the same benches
+run on the sources before each fix.
 
 Buffer core
 -----------
@@ -54,6 +57,27 @@ Comparator
   at tt). A decoupling capacitor on vbp and wider 4u/4u loads bring it to about 1.06 V.
 - **Preamp gain.** The first sizing gave a gain of 14. A smaller input pair and long loads with a
   cross-coupled pair at 0.85 of the diode give about 20.
+- **Decision that follows the last one.** After a cold start the column sits about 0.49 V above in during
+  slot 1, and the StrongARM decides on that overload. One inner node is left near 0 V and the other near
+  1.3 V, and without a precharge they recover over microseconds, so the next decision leaned towards the
+  last one. In the threshold bench without the fix, the threshold lay beyond -0.44 mV after "above" and
+  beyond +0.44 mV after "below" at tt (the ends of its search). In the channel bench at tt, slot 2 kept
+  bit 4 with the column 0.48 mV below in at the strobe, the search ended at code 16 and the residual was
+  0.76 step. A PMOS between x1 and x2, on while cmp_clk is low, now equalizes the inner nodes between
+  decisions. It acts on their difference only, so it brings back none of the common-mode kick for which the
+  inner precharge was dropped. The channel at tt now ends at code 15 with a residual of 0.25 step, and at
+  3.6 V and -20 C (process tt), where the first cut ended 1.0 to 1.5 steps off, at code 14 with 0.49 step.
+  The threshold bench gives -0.03 mV at tt, +0.03 mV at ss_cold, -0.03 mV at ff_hot and -0.03 mV at 3.6 V
+  and -20 C, after "above", after "below" and after the cold start alike, within the search's resolution
+  of 62 uV.
+- **Threshold after a small decision.** After a decision taken at 4 mV the threshold showed no memory, even
+  before the fix above (-0.03 mV in all three approaches at tt). The threshold bench therefore approaches
+  the threshold after an overload of 0.5 V of either sign, as the channel's first slot gives.
+- **Plate A on the held column.** Plate A left out when cmp_sel fell at 3.98 us and kicked the held column in
+  every calibration slot (-0.15 mV in slot 2 at tt), in slots 7 and 8 as well, where the residual and the
+  offset are read, although the product runs no comparator phases after calibration. Plate A's selection is
+  now gated by en inside the preamp (a NOR of the inverted cmp_sel and hold), so plate A stays on in once
+  done is high. In slot 7 of the channel bench the column no longer moves after the opening at 3.75 us.
 
 Benches and logic
 -----------------
@@ -63,20 +87,33 @@ Benches and logic
   node at zero (uic), which is also the power-up condition they are meant to show.
 - **cal_slots read 1.** done was compared with half of vddl while vddl was still ramping. The measurement uses
   the final vddl and the last rising edge of done.
-- **Injection on opening.** When ph_f falls at 3.98 us, SOUT and SFB move the column by a level-dependent
-  amount after the comparator has decided (whole run of 2026-12-19, schematic: -0.57 mV at 1.5 V, +0.16 mV at
-  0.5 V and +0.43 mV at 2.5 V at tt, 0.64 mV worst at ff_hot). The benches read the error at the end of the
-  slot, so the figure includes it, and the row opening holds it to the 1.1 mV that the error budget gives it.
-- **Residual near its limit at tt.** The calibration residual is 0.88 steps at tt (0.35 at ss_cold, 0.05 at
-  ff_hot). The half step itself is 0.47 of a step (a development transient of core and bias alone, code 16 at 1.5 V, done low
-  against high). The rest comes after the decision at 3.90 us: the opening injection at the calibration level
-  (-0.57 mV) and the return of the comparator's plate A from out to in at 3.98 us. Not fixed yet. Centring the
-  search on the error that remains after the opening, rather than on the error at the decision, would remove
-  the systematic part.
+- **Injection on opening.** When ph_f falls, SOUT and SFB move the column by a level-dependent amount (whole
+  run of 2026-12-19, with ph_f falling at 3.98 us: -0.57 mV at 1.5 V, +0.16 mV at 0.5 V and +0.43 mV at
+  2.5 V at tt, 0.64 mV worst at ff_hot). The benches read the error at the end of the slot, so the figure
+  includes it, and the row opening holds it to the 1.1 mV that the error budget gives it.
+- **Decision before the opening.** The comparator decided at 3.90 us while SOUT and SFB were still closed, so
+  the opening injection at the calibration level stayed outside every decision and the search centred on the
+  wrong level (residual 0.88 step at tt in the whole run of 2026-12-19). ph_f now falls at 3.75 us,
+  auto-zero ends at 3.45 us, plate A lands on out at 3.47 us and the strobe comes at 3.93 us, 180 ns after
+  the opening. The preamp (τ about 30 ns) has passed the opening step by then, as the channel bench's
+  preamp outputs show. The channel bench gives residuals of 0.25, 0.25 and 0.05 step and openings of 0.46,
+  0.40 and 0.48 mV at tt, ss_cold and ff_hot. The settling window of the benches now ends at 3.75 us and the
+  opening is read from 3.73 us.
+- **Residual of the mismatch samples.** In the offset bench's 20 samples at tt, the final codes run from 14
+  to 16 and the residuals from 0.01 to 0.91 step, every sample within a step and done in slot 7. The worst
+  sample decided "below" in slot 6 with the column 0.28 mV above in, so the comparator's random offset is
+  of that order. From slot 6 to slot 7 at the same code the held level falls by 0.35 to 0.38 mV, where the
+  half step alone is 0.47 step (a development transient of core and bias alone, code 16 at 1.5 V, done low
+  against high, first cut), and from slot 7 to slot 8 it falls by a further 0.11 to 0.13 mV with code
+  and input unchanged (samples 11 and 18, and the nominal channel at tt). The held residual is therefore not
+  centred within half a step. The cause is not found yet.
 - **Loop bench servo.** Through 10 TOhm a servo could not move g against the simulator's node shunts, and a
   high-gain servo either failed to converge or settled with g above vdd, feeding the sink through SAZ's PMOS.
   The servo drives g through a 1e12 H choke from g's sampled level, with unity gain limited by tanh, and every
   node has 1 TOhm to ground (rshunt).
+- **Threshold bench operating point.** The preamp's input gates have no DC path, and the first operating
+  point of the threshold bench failed in gmin and source stepping and fell back to a transient start. The
+  deck sets rshunt to 1 TOhm, as the loop bench does.
 - **Loop bench operating point.** After the vbp sink was corrected, the first operating point of the loop
   bench (sampling state) failed at tt in gmin and source stepping, although the core does not use vbp. The
   bench now gives g and o a nodeset at their sampled level (vdd - 0.6 V), and all three corners converge.
