@@ -73,6 +73,14 @@ Comparator
 - **Threshold after a small decision.** After a decision taken at 4 mV the threshold showed no memory, even
   before the fix above (-0.03 mV in all three approaches at tt). The threshold bench therefore approaches
   the threshold after an overload of 0.5 V of either sign, as the channel's first slot gives.
+- **Random offset of the comparator.** Under mismatch the threshold has no memory (each sample gives the same
+  threshold after "above", after "below" and after the cold start), but it spreads with a sigma of 0.23 mV
+  at tt, from -0.28 to +0.47 mV, and 7 of 20 samples lie outside ±0.25 mV. 3 sigma is 0.68 mV, against the
+  0.45 mV that the error budget gives the comparator's residual. These are development runs of the threshold
+  bench with 20 fixed-seed samples at tt, which are not kept. With the mismatch of every comparator transistor
+  switched off (mm_ok = 0) the spread vanishes, with only the latch's switched off it is 0.17 mV, and with
+  only the preamp's switched off it is 0.23 mV. Both halves contribute, and 20 samples cannot rank them. Not
+  fixed. The worst residual of the offset bench comes from it.
 - **Plate A on the held column.** Plate A left out when cmp_sel fell at 3.98 us and kicked the held column in
   every calibration slot (-0.15 mV in slot 2 at tt), in slots 7 and 8 as well, where the residual and the
   offset are read, although the product runs no comparator phases after calibration. Plate A's selection is
