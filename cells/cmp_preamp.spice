@@ -53,12 +53,12 @@ XM1 outn ga tail tail sg13_hv_pmos w=16u l=0.5u         $ weak inversion, small 
 XM2 outp gb tail tail sg13_hv_pmos w=16u l=0.5u
 
 * LOADS
-* Diode loads hold each output one Vgs above vss at any tail current. The cross pair is 0.85 of the diode
-* and raises the differential gain to about 20 without reaching a latch.
+* Diode loads hold each output one Vgs above vss at any tail current. The cross pair is 0.92 of the diode
+* and raises the differential gain to about 34 without reaching a latch.
 XMd1 outn outn vss vss sg13_hv_nmos w=4u l=4u            $ long, so k holds under mismatch
 XMd2 outp outp vss vss sg13_hv_nmos w=4u l=4u
-XMx1 outn outp vss vss sg13_hv_nmos w=3.4u l=4u          $ k = 0.85
-XMx2 outp outn vss vss sg13_hv_nmos w=3.4u l=4u
+XMx1 outn outp vss vss sg13_hv_nmos w=3.68u l=4u         $ k = 0.92
+XMx2 outp outn vss vss sg13_hv_nmos w=3.68u l=4u
 
 * HOLD LOW WHILE DISABLED
 * en is a vddl-level signal, so the inverter is ratioed against a long, weak pull-up.
