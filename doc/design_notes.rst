@@ -74,13 +74,20 @@ Comparator
   before the fix above (-0.03 mV in all three approaches at tt). The threshold bench therefore approaches
   the threshold after an overload of 0.5 V of either sign, as the channel's first slot gives.
 - **Random offset of the comparator.** Under mismatch the threshold has no memory (each sample gives the same
-  threshold after "above", after "below" and after the cold start), but it spreads with a sigma of 0.23 mV
-  at tt, from -0.28 to +0.47 mV, and 7 of 20 samples lie outside ±0.25 mV. 3 sigma is 0.68 mV, against the
-  0.45 mV that the error budget gives the comparator's residual. These are development runs of the threshold
-  bench with 20 fixed-seed samples at tt, which are not kept. With the mismatch of every comparator transistor
-  switched off (mm_ok = 0) the spread vanishes, with only the latch's switched off it is 0.17 mV, and with
-  only the preamp's switched off it is 0.23 mV. Both halves contribute, and 20 samples cannot rank them. Not
-  fixed. The worst residual of the offset bench comes from it.
+  threshold after "above", after "below" and after the cold start), but with the cross pair at 0.85 of the
+  diode it spread with a sigma of 0.23 mV at tt, from -0.28 to +0.47 mV, and 7 of 20 samples lay outside
+  ±0.25 mV. 3 sigma was 0.68 mV, against the 0.45 mV that the error budget gives the comparator's residual.
+  These are development runs of the threshold bench with 20 fixed-seed samples at tt, which are not kept.
+  With the mismatch of every comparator transistor switched off (mm_ok = 0) the spread vanished, with only
+  the latch's switched off it was 0.17 mV, and with only the preamp's switched off 0.23 mV, so both halves
+  contribute. The cross pair is now 0.92 of the diode, which raises the preamp's gain from 19.7 to 34
+  (preamp bench at tt, 25.9 and 30.6 dB) and divides the latch's share accordingly. The phase margin of the
+  auto-zero loop stays at 93.7 deg or more at the three corners, and the nominal threshold and the channel's
+  figures are unchanged. With the same draw the sigma falls to 0.17 mV in each approach, from -0.22 mV to
+  beyond +0.47 mV, with 2 of 20 samples outside ±0.25 mV. Sample 15 lies beyond the end of the search with
+  either cross pair. 3 sigma is now 0.50 mV, still above the budget's 0.45 mV, and is not fixed further. In
+  the offset bench the worst residual fell from 0.91 step (sample 11, which decided "below" in slot 6 with
+  the column 0.28 mV above in) to 0.75 step, and sample 11 now ends at code 15 with 0.07 step.
 - **Plate A on the held column.** Plate A left out when cmp_sel fell at 3.98 us and kicked the held column in
   every calibration slot (-0.15 mV in slot 2 at tt), in slots 7 and 8 as well, where the residual and the
   offset are read, although the product runs no comparator phases after calibration. Plate A's selection is
@@ -107,14 +114,17 @@ Benches and logic
   preamp outputs show. The channel bench gives residuals of 0.25, 0.25 and 0.05 step and openings of 0.46,
   0.40 and 0.48 mV at tt, ss_cold and ff_hot. The settling window of the benches now ends at 3.75 us and the
   opening is read from 3.73 us.
-- **Residual of the mismatch samples.** In the offset bench's 20 samples at tt, the final codes run from 14
-  to 16 and the residuals from 0.01 to 0.91 step, every sample within a step and done in slot 7. The worst
-  sample decided "below" in slot 6 with the column 0.28 mV above in, so the comparator's random offset is
-  of that order. From slot 6 to slot 7 at the same code the held level falls by 0.35 to 0.38 mV, where the
-  half step alone is 0.47 step (a development transient of core and bias alone, code 16 at 1.5 V, done low
-  against high, first cut), and from slot 7 to slot 8 it falls by a further 0.11 to 0.13 mV with code
-  and input unchanged (samples 11 and 18, and the nominal channel at tt). The held residual is therefore not
-  centred within half a step. The cause is not found yet.
+- **Residual of the mismatch samples.** In the offset bench's 20 samples at tt the final codes are 15 and 16
+  and the residuals run from 0.01 to 0.75 step, every sample within a step and done in slot 7. The worst
+  samples (18 and 12) decided correctly in every slot. Slot 2 at code 16 with the half step lay just below
+  in (-0.03 and -0.14 mV at the strobe), so the search had to stop at code 15, which lay 1.11 mV higher in
+  sample 18 where the step measured from slots 2 and 3 is 1.01 mV. From slot 6 to slot 7 at the same code
+  the held level then fell by 0.35 to 0.36 mV, where the half step alone is 0.47 step (a development
+  transient of core and bias alone, code 16 at 1.5 V, done low against high, first cut), and from slot 7 to
+  slot 8 it fell by a further 0.12 to 0.13 mV with code and input unchanged. The same drop from slot 7 to
+  slot 8 shows in the nominal channel at tt. The held residual is therefore not centred within half a step,
+  and the step from code 16 to code 15 is about 10% long. The cause of the short half step and of the drift
+  is not found yet.
 - **Loop bench servo.** Through 10 TOhm a servo could not move g against the simulator's node shunts, and a
   high-gain servo either failed to converge or settled with g above vdd, feeding the sink through SAZ's PMOS.
   The servo drives g through a 1e12 H choke from g's sampled level, with unity gain limited by tanh, and every
