@@ -122,7 +122,7 @@ XCoffset_bottom offset_mid plate_offset cap_cmim w=1.15u l=1.15u
 
 * CALIBRATION HALF STEP
 XChalf_top g half_mid cap_cmim w=1.15u l=1.15u
-XChalf_bottom half_mid plate_half cap_cmim w=1.15u l=1.15u
+XChalf_bottom half_mid plate_half cap_cmim w=1.15u l=2.3u         $ two units, against the midpoint's wiring
 
 * MIDPOINT RESET
 * The series midpoints are set to vddl while ph_az is high, through PMOS in an nwell on vddl.

@@ -193,10 +193,10 @@ set row_spec {
            sd_tracks {vdd x o}}
     switch_n {tie p supply vss tallest 10
            gate_tracks {ph_s ph_s_n ph_az ph_az_n ph_f ph_f_n ph_f_late ph_f_late_n}
-           sd_tracks {az in s fb o out ph_s_n ph_az_n ph_f_n ph_f_late ph_f_late_n sample_n vss g}}
+           sd_tracks {o az in s fb out ph_s_n ph_az_n ph_f_n ph_f_late ph_f_late_n sample_n vss g}}
     switch_p {tie n supply vdd tallest 10
            gate_tracks {ph_s ph_s_n ph_az ph_az_n ph_f ph_f_n ph_f_late ph_f_late_n}
-           sd_tracks {az in s fb o out ph_s_n ph_az_n ph_f_n ph_f_late ph_f_late_n vdd g}}
+           sd_tracks {o az in s fb out ph_s_n ph_az_n ph_f_n ph_f_late ph_f_late_n vdd g}}
     logic_n {tie p supply vss tallest 1
            gate_tracks {trim0 trim1 trim2 trim3 trim4 sample_n done bit0_n bit1_n bit2_n bit3_n bit4_n}
            sd_tracks {vss bit0_n bit1_n bit2_n bit3_n bit4_n bit0_stack bit1_stack bit2_stack bit3_stack
@@ -357,7 +357,7 @@ foreach row $row_order {
 # SPINES
 # One M4 spine per net that leaves its channel or is a port; those of the capacitor nets come
 # down from the capacitor block, the rest stand in a field left of the rows.
-set field_nets {vss vdd vddl in out fb o ph_s ph_az ph_f trim0 trim1 trim2 trim3 trim4 done
+set field_nets {in out fb vss o vdd vddl ph_s ph_az ph_f trim0 trim1 trim2 trim3 trim4 done
     vbn vbnb ph_s_n ph_az_n ph_f_n ph_f_late ph_f_late_n sample_n bit0_n bit1_n bit2_n bit3_n bit4_n}
 set spine_x [dict create]
 set k 0
@@ -516,11 +516,12 @@ dict for {symbol count} $unit_count {
 }
 
 # Drawn size of a capacitor: its MIM plate with 0.6 um of Metal5 on each side
-proc check_size {instance plate} {
+proc check_size {instance width {height ""}} {
+    if {$height eq ""} { set height $width }
     select cell $instance
     lassign [box values] x1 y1 x2 y2
     select clear
-    foreach {name drawn} [list width [expr {$x2 - $x1 - 1.2}] height [expr {$y2 - $y1 - 1.2}]] {
+    foreach {name drawn plate} [list width [expr {$x2 - $x1 - 1.2}] $width height [expr {$y2 - $y1 - 1.2}] $height] {
         if {abs($drawn - $plate) > 0.001} { error "$instance drawn with a plate $name of $drawn um, not $plate" }
     }
 }
@@ -600,16 +601,22 @@ foreach net $bus_order {
 set plate_half_m5 [expr {$plate_m5 / 2.0}]
 set cover [expr {$plate_size / 2.0 + 0.3}]
 set upper_y [expr {$cap_y - $plate_pitch / 2.0 - $plate_half_m5 - 2.4}]
-set lower_y [expr {$upper_y - 3.5}]
-foreach {side upper lower mid plate} {-1 offset_top offset_bottom offset_mid plate_offset
-                                      1 half_top half_bottom half_mid plate_half} {
+# The half step's lower capacitor is two units tall. With one unit its midpoint's own 3 fF left
+# the half step at a third of a step on the extracted core.
+set half_lower [expr {2 * $trim_unit}]
+set half_lower_cell [device_cell sg13g2::cap_cmim [list w $trim_unit l $half_lower wmin $trim_unit lmin $trim_unit cap_surround 0]]
+foreach {side upper lower mid plate lower_cell lower_plate} [list \
+        -1 offset_top offset_bottom offset_mid plate_offset $unit_cell $trim_unit \
+        1 half_top half_bottom half_mid plate_half $half_lower_cell $half_lower] {
     set x [expr {$cap_x + $side * $series_x}]
+    set lower_y [expr {$upper_y - 3.5 - ($lower_plate - $trim_unit) / 2.0}]
+    set island [expr {$lower_plate / 2.0 + 0.245}]
     set link_x [expr {$x + $side * 2.05}]
     if {abs([lindex [dict get $spine_x $mid] 0] - $link_x) > 0.001} { error "$mid spine is not under its link" }
     put $unit_cell $upper $x $upper_y
-    put $unit_cell $lower $x $lower_y
+    put $lower_cell $lower $x $lower_y
     check_size $upper $trim_unit
-    check_size $lower $trim_unit
+    check_size $lower $trim_unit $lower_plate
 
     # upper top plate to the CS cover above
     rect m6 [expr {$x - 0.82}] [expr {$upper_y - 0.82}] [expr {$x + 0.82}] \
@@ -620,8 +627,8 @@ foreach {side upper lower mid plate} {-1 offset_top offset_bottom offset_mid pla
     rect m5 [expr {$link_x - 0.35}] [expr {$lower_y - 0.4}] [expr {$link_x + 0.35}] [expr {$upper_y + 0.5}]
     square via5 $link_x $lower_y 0.31
     # TopMetal1 encloses TopVia1 by 0.42 um (TV1.d)
-    rect m6 [expr {min($x - 0.82, $link_x - 0.63)}] [expr {$lower_y - 0.82}] \
-        [expr {max($x + 0.82, $link_x + 0.63)}] [expr {$lower_y + 0.82}]
+    rect m6 [expr {min($x - 0.82, $link_x - 0.63)}] [expr {$lower_y - $island}] \
+        [expr {max($x + 0.82, $link_x + 0.63)}] [expr {$lower_y + $island}]
     set drop_y [expr {$lower_y + 1.7}]
     via via4 $link_x $drop_y
     set cap_attach($mid,$link_x) $drop_y
