@@ -398,15 +398,34 @@ commit that names the fix.
 - **Trim unit larger than drawn.** TopMetal1 cannot be narrower than 1.64 um, so it overhangs every
   1.15 um unit onto its bottom plate. Extraction gives each unit about 0.42 fF to g beyond the
   cap_cmim model (0.47 fF under a TopMetal1 sheet, which is now a strip a row), and the step
-  measured in the channel is 18 to 26% above the schematic's. The half step, two units in series,
-  gains less, so it is about a third of a step (estimated from the extracted capacitances). Not
-  fixed in the layout: it needs a sizing change of CS or of the half unit in the schematic.
-- **Calibration residual at ss_cold.** On the extracted core (channel at every corner, commit of the
-  TopMetal1 strips) the untrimmed error of slot 2 at ss_cold is +0.45 mV, where the schematic gave
-  -0.87 mV. The comparator decides it as below the input, its threshold after the cold start being
-  the one found in the design review (finding 10), so the search drops bit 4 and ends at code 15
-  with 1.16 steps left. Not fixed: the row stands in signoff/pending until the comparator's memory
-  of the cold start is removed.
+  measured in the channel is 18 to 26% above the schematic's. This costs nothing but a larger trim
+  range, since the residual is counted in steps measured in the same run.
+- **Half step a third of a step.** The half step, two units in series, gains less from the overhang,
+  and its midpoint carries about 3 fF of its own (2.1 fF of it to vss over the drop to its reset),
+  so it came to about 0.32 of a step (estimated from the extracted capacitances: 2.58 fF on top,
+  2.66 fF below, 3.1 fF at the midpoint, against a 2.59 fF unit). The calibrated residual then lies
+  between -0.32 and +0.68 step before the comparator's own error, and at ss_cold it ended 1.16 steps
+  off (channel on the extracted core with the first comparator). The lower capacitor of the half
+  step is now 1.15 x 2.3 um, two units in one plate, which gives 4.9 fF below and about 0.46 of a
+  step. On the schematic, without the midpoint wiring, the same pair is 0.67 of a unit. With the
+  comparator's equalizer as well, the residual on the extracted core is 0.14, 0.54 and 0.38 step at
+  tt, ss_cold and ff_hot (`signoff sim` of the channel bench of 2026-12-20, extracted).
+- **o beside the column's tracks.** With ph_f ending at 3.75 us the column holds for 250 ns, while
+  the stage output o, left without load and loop, drifts. In the first layout o ran on the M3 track
+  between fb and out in both switch rows and on the M4 spine between them in the field, 13.4 fF
+  from o to the column node (fb and out are one node in the channel), and the row opening read 1.24,
+  1.06 and 1.23 mV at tt, ss_cold and ff_hot against its 1.1 mV (same run as above). o now takes the
+  lowest track of the switch rows, next to az, which is o in the channel, and its spine stands
+  between vss and vdd. o couples 4.1 fF to the column, and the opening at tt is 0.62 mV.
+- **Loop gain lower than on the schematic.** SAZ, open during the feedback phases, still couples g to
+  az (o in the channel) by 1.3 fF through its source and drain Metal1, and g by 3.1 fF to x. g is the
+  high-impedance node of a capacitive divider, so the coupling closes an inner loop from o to g that
+  caps the loop gain near CS/Cgo. The low-frequency loop gain at 1.5 V fell from 72.7 to 63.1 dB at tt
+  (loop bench, schematic against extracted core, runs of 2026-12-20), and the worst over 0.5 to
+  2.5 V from 65.2 to 59.8 dB, below the plan's 60 dB. The same coupling moves the output with its
+  level, so the sweep spreads over 2.2 mV at tt (+0.75 mV at 0.5 V to -1.41 mV at 2.5 V) against
+  about 1 mV on the schematic. Not fixed: function and error keep a margin of more than 2 mV at every
+  corner. A series pair for SAZ with its midpoint held while open would remove the path.
 - **Bias for the core-alone bench.** Listing the bias block in signoff/core.toml with an empty
   layout let the bench run, but the row was then judged as met on the schematic only. The deck now
   includes cells/bias.spice itself as the core's fixture, and signoff notes its 21 devices as kit
