@@ -1,13 +1,14 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that is now in
-the sources. Every figure is from the schematic. Figures that describe a failure come from the development
-decks of each block at the corner named, which are not kept. Figures after a fix come from the whole
-`signoff run signoff/column.toml` of 2026-12-19 unless another run is named. The comparator and calibration
-entries from "Decision that follows the last one" on come from `signoff sim` runs of 2026-12-20 of the
-channel, threshold and offset benches (schematic), and the failures they describe from the same benches
-run on the sources before each fix.
+Each entry is a failure met while the channel was built, with its cause and the fix that is now in the
+sources. Figures in the sections on the buffer, bias, comparator and benches are from the schematic, and
+those in the Layout section from the extracted core unless marked schematic. Figures that describe a
+failure come from the development decks of each block at the corner named, which are not kept. Figures
+after a fix come from the whole `signoff run signoff/column.toml` of 2026-12-19 (first cut, schematic)
+unless another run is named. The comparator and calibration entries from "Decision that follows the last
+one" on come from `signoff sim` runs of 2026-12-20 of the channel, threshold and offset benches
+(schematic), and the failures they describe from the same benches run on the sources before each fix.
 
 Buffer core
 -----------
@@ -404,12 +405,13 @@ commit that names the fix.
   and its midpoint carries about 3 fF of its own (2.1 fF of it to vss over the drop to its reset),
   so it came to about 0.32 of a step (estimated from the extracted capacitances: 2.58 fF on top,
   2.66 fF below, 3.1 fF at the midpoint, against a 2.59 fF unit). The calibrated residual then lies
-  between -0.32 and +0.68 step before the comparator's own error, and at ss_cold it ended 1.16 steps
-  off (channel on the extracted core with the first comparator). The lower capacitor of the half
-  step is now 1.15 x 2.3 um, two units in one plate, which gives 4.9 fF below and about 0.46 of a
-  step. On the schematic, without the midpoint wiring, the same pair is 0.67 of a unit. With the
-  comparator's equalizer as well, the residual on the extracted core is 0.14, 0.54 and 0.38 step at
-  tt, ss_cold and ff_hot (`signoff sim` of the channel bench of 2026-12-20, extracted).
+  between -0.32 and +0.68 step before the comparator's own error, and at ss_cold, where the first
+  comparator's memory added its own error, it ended 1.16 steps off (channel on the extracted core). The lower capacitor of the half
+  step is now 1.15 x 2.3 um, two units in one plate. The core alone at its start code (core_slot deck
+  run by hand at tt with done low against high, extracted) now moves by 0.52 mV with the half step,
+  0.44 of the 1.18 mV step. On the schematic, without the midpoint wiring, the same pair is 0.67 of a
+  unit. With the comparator's equalizer as well, the residual on the extracted core is 0.12, 0.32 and
+  0.29 step at tt, ss_cold and ff_hot (whole run of 2026-12-20).
 - **o beside the column's tracks.** With ph_f ending at 3.75 us the column holds for 250 ns, while
   the stage output o, left without load and loop, drifts. In the first layout o ran on the M3 track
   between fb and out in both switch rows and on the M4 spine between them in the field, 13.4 fF
@@ -421,18 +423,19 @@ commit that names the fix.
   az (o in the channel) by 1.3 fF through its source and drain Metal1, and g by 3.1 fF to x. g is the
   high-impedance node of a capacitive divider, so the coupling closes an inner loop from o to g that
   caps the loop gain near CS/Cgo. The low-frequency loop gain at 1.5 V fell from 72.7 to 63.1 dB at tt
-  (loop bench, schematic against extracted core, runs of 2026-12-20), and the worst over 0.5 to
-  2.5 V from 65.2 to 59.8 dB, below the plan's 60 dB. The same coupling moves the output with its
-  level, so the sweep spreads over 2.2 mV at tt (+0.75 mV at 0.5 V to -1.41 mV at 2.5 V) against
-  about 1 mV on the schematic. Not fixed: function and error keep a margin of more than 2 mV at every
+  (hand runs of the loop bench's deck, schematic against extracted core), and the worst over 0.5 to
+  2.5 V is 59.5, 61.2 and 56.2 dB at tt, ss_cold and ff_hot, against 65.2, 67.6 and 60.1 dB on the
+  schematic (whole run and schematic runs of 2026-12-20), below the plan's 60 dB. The same coupling moves the output with its
+  level, so the sweep spreads over 2.2 mV at tt (+0.74 mV at 0.5 V to -1.41 mV at 2.5 V) against
+  1.0 mV on the schematic (same runs). Not fixed: function and error keep a margin of more than 2 mV at every
   corner. A series pair for SAZ with its midpoint held while open would remove the path.
 - **Bias for the core-alone bench.** Listing the bias block in signoff/core.toml with an empty
   layout let the bench run, but the row was then judged as met on the schematic only. The deck now
   includes cells/bias.spice itself as the core's fixture, and signoff notes its 21 devices as kit
   devices in no layout.
 
-The extracted core in the channel bench, against the schematic figures of the whole run of
-2026-12-19:
+The extracted core in the channel bench (whole run of 2026-12-20), against the schematic of the same
+sources (`signoff sim --schematic` of the same day, without the estimated wire loads):
 
 .. list-table::
    :header-rows: 1
@@ -441,33 +444,33 @@ The extracted core in the channel bench, against the schematic figures of the wh
      - tt
      - ss_cold
      - ff_hot
-     - schematic tt
+     - schematic tt, ss_cold, ff_hot
    * - error_mv
-     - 1.70
-     - 1.96
-     - 2.27
-     - 1.00
-   * - settle_us
-     - 1.27
-     - 1.23
-     - 1.34
-     - 1.27
-   * - residual_steps
-     - 0.68
+     - 1.41
      - 1.16
-     - 0.90
-     - 0.88
+     - 2.05
+     - 0.90, 0.50, 1.21
+   * - settle_us
+     - 1.28
+     - 1.24
+     - 1.36
+     - 1.26, 1.23, 1.33
+   * - residual_steps
+     - 0.12
+     - 0.32
+     - 0.29
+     - 0.09, 0.38, 0.56
    * - opening_mv
-     - 0.41
-     - 0.45
-     - 0.36
+     - 0.62
+     - 0.56
      - 0.57
+     - 0.47, 0.42, 0.50
    * - step_mv
      - 1.18
-     - 1.05
+     - 1.04
      - 1.31
-     - 0.99
+     - 1.00, 0.89, 1.05
 
-The core alone (core_slot, start code, half step off) ends 2.15, 1.35 and 6.35 mV from the input at
-tt, ss_cold and ff_hot, against 0.64, 1.10 and 3.15 mV on the schematic. The drawn core is
-128.45 x 229.65 um (29,500 um2), with 1,173 fF of extracted wiring capacitance.
+The core alone (core_slot, start code, half step off) ends 1.67, 1.33 and 5.91 mV from the input at
+tt, ss_cold and ff_hot in the same whole run. The drawn core is 128.45 x 229.65 um (29,500 um2), with
+1,174 fF of extracted wiring capacitance.

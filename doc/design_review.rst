@@ -3,9 +3,13 @@ Design review
 
 The plan was read against the specification before any design work, by reviewers who had no part in it.
 They worked concrete cases by hand from the kit's model files and rules. Eight faults were shown, and a
-second reading of the plan found two more cases. The table keeps each case, its severity, the fix that is
-built and the run or test that now covers it. Where the part that covers a case is not built yet, the
-case stands in signoff/pending.
+second reading of the plan found two more cases. The first cut was then read as netlists and waveforms and
+run outside the project's corners, which gave findings 9 to 13, and the change of the calibration timing
+that followed was read once more (findings 14 to 16). The table keeps each case, its severity, the fix that
+is built and the run or test that now covers it. Where the part that covers a case is not built yet, the
+case stands in signoff/pending. Figures named "whole run of 2026-12-20" come from
+`signoff run signoff/column.toml` of that day on the extracted core, with comparator and bias as
+schematics.
 
 Findings of the first review
 ----------------------------
@@ -24,8 +28,9 @@ Findings of the first review
        cap_cmim to 2 x 2 um (6.3 fF) unless given wmin and lmin. The step would be 3 mV.
      - critical
      - Unit of 1.15 x 1.15 um (about 2.16 fF), 31 separate bit units, CS of 1200 units (2.6 pF).
-     - step_mv of the channel bench (0.99 mV at tt in the whole run of 2026-12-19, schematic). DRC and LVS of the drawn unit wait for the layout
-       (pending).
+     - DRC and LVS of the drawn core (signoff/core.toml), where layout/core.tcl checks every drawn plate
+       size. step_mv of the channel bench (1.18, 1.04 and 1.31 mV at tt, ss_cold and ff_hot in the whole run of
+       2026-12-20, extracted; the TopMetal1 over each unit makes the step larger than on the schematic).
    * - 2
      - A search that keeps a bit while out is above in ends between 0 and +1 step, so a comparator
        threshold just above a code boundary holds 1.05 steps.
@@ -76,8 +81,8 @@ Findings of the first review
        code beside it.
      - The model bench, which is not built yet (pending).
 
-Cases of the second reading
----------------------------
+Cases of the second reading of the plan
+---------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +109,92 @@ Cases of the second reading
        each output about one Vgs above vss at any tail current, and the outputs are pulled low while en is low.
      - cmp_peak_v of the channel bench, held to 1.32 V by the row cmp_out_peak over the whole cold-start
        run.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 9
+     - The comparator decided at 3.90 us while SOUT and SFB were still closed, so the search centred on a
+       level that their opening then moved (residual 0.88 step at tt).
+     - major
+     - ph_f ends at 3.75 us, and the comparator decides at 3.93 us on the held column.
+     - residual_steps of the channel bench, row cal_residual at every corner (0.12, 0.32 and 0.29 step at tt,
+       ss_cold and ff_hot in the whole run of 2026-12-20, extracted), and the row opening.
+   * - 10
+     - The calibration was inert under mismatch: the comparator's threshold followed its last decision,
+       because the StrongARM's inner nodes kept the overload of the first slot.
+     - critical
+     - A PMOS between the StrongARM's inner nodes, on while cmp_clk is low, equalizes them between
+       decisions. The cross pair of the preamp went from 0.85 to 0.92 of the diode, for a gain of 34 that
+       shrinks the latch's share of the random offset. No redundant decision was needed.
+     - The threshold bench after a cold start, after "above" and after "below", rows threshold_cold,
+       threshold_above and threshold_below at +-0.25 mV (within 0.06 mV at tt, ss_cold and ff_hot in the whole run of 2026-12-20,
+       and at every crossed corner in signoff/crossed.toml); rows offset_residual and offset_cal_slots
+       on every mismatch sample.
+   * - 11
+     - The offset bench printed only the sigma of the offsets, so a sample that calibrated late or far
+       off passed unseen.
+     - major
+     - The offset bench prints residual_steps, cal_slots and the final code of each sample.
+     - Rows offset_residual (at most 1 step) and offset_cal_slots (at most 8 slots) on each of the 20
+       samples (worst 0.77 step and 7 slots in the whole run of 2026-12-20).
+   * - 12
+     - The output follows vdd one to one within a slot, because the sampled Vgs of MD is referenced to
+       vdd: a 0.3 V step 2 us into a slot moved the error by 314 mV.
+     - major
+     - Inherent to the specified stage. The datasheet is to state the sensitivity within a slot and from
+       slot to slot, measured, and the supply quality that the error limit implies.
+     - The supply-step bench of the datasheet, not built yet (pending: datasheet).
+   * - 13
+     - The boost holds the column 200 to 220 mV low until 1.0 us in every slot, so every slot settles at
+       1.2 to 1.35 us, with little margin to the stretch settling.
+     - minor
+     - No change: the extracted core keeps the stretch settling.
+     - settle_us of the channel bench on the extracted core (1.28, 1.24 and 1.36 us at tt, ss_cold and ff_hot in
+       the whole run of 2026-12-20, against 1.5 us).
+
+Review of the calibration timing change
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - With ph_f ending at 3.90 us and the strobe at 3.93 us, the preamp passes only half of the opening
+       step before the latch fires.
+     - major
+     - ph_f ends at 3.75 us, cmp_az at 3.45 us, plate A lands on out at 3.47 us, and the strobe stays at
+       3.93 to 3.97 us, 180 ns after the opening.
+     - residual_steps of the channel bench (as finding 9); the preamp outputs around the strobe were read
+       in the channel bench's waveforms at tt and ff_hot.
+   * - 15
+     - Plate A's out-side switch kicked the held column when cmp_sel fell, in slots 7 and 8 too, where the
+       after-trim figures are read.
+     - minor
+     - Plate A's selection is gated by en inside the preamp, so plate A stays on in once done is high.
+     - error and residual rows, read after done; in slot 7 of the channel bench the column no longer moves
+       after the opening at 3.75 us.
+   * - 16
+     - Each preamp input gate keeps kT/C noise on about 0.41 pF when auto-zero opens (about 0.17 mV rms at
+       ff_hot), which transient runs cannot show.
+     - minor
+     - To be carried by the model as an estimate, with the spread of the residual over many channels.
+       The transient mismatch runs give the comparator a random offset of 0.17 mV sigma at tt (threshold
+       bench, 20 samples, development run), so with the noise estimate 3 sigma is about 0.7 mV, above
+       the 0.45 mV that the error budget gives the comparator.
+     - The model, not built yet (pending: column:spec:model).
