@@ -648,33 +648,27 @@ foreach {side upper lower mid plate lower_cell lower_plate} [list \
 set plate_cell [device_cell sg13g2::cap_cmim [list w $plate_size l $plate_size]]
 set cs_ys [list [expr {$cap_y - $plate_pitch / 2.0}] [expr {$cap_y + $plate_pitch / 2.0}]]
 set cg_ys [list [expr {$cap_y - $plate_pitch}] $cap_y [expr {$cap_y + $plate_pitch}]]
-set placed_cs 0
-set placed_cg 0
-foreach side {-1 1} {
-    set x [expr {$cap_x + $side * $cs_x}]
-    foreach y $cs_ys {
-        put $plate_cell cs_$placed_cs $x $y
+# One column of plates with its Metal5 and TopMetal1 spines, joined to its net's spine at the bottom
+proc plate_column {prefix net x ys} {
+    global plate_cell cover plate_half_m5 cap_attach placed
+    foreach y $ys {
+        put $plate_cell ${prefix}_$placed($prefix) $x $y
         square m6 $x $y $cover
-        incr placed_cs
+        incr placed($prefix)
     }
-    rect m5 [expr {$x - 5.0}] [lindex $cs_ys 0] [expr {$x + 5.0}] [lindex $cs_ys 1]
-    rect m6 [expr {$x - 2.0}] [lindex $cs_ys 0] [expr {$x + 2.0}] [lindex $cs_ys 1]
-    set attach [expr {[lindex $cs_ys 0] - $plate_half_m5 + 3.0}]
+    rect m5 [expr {$x - 5.0}] [lindex $ys 0] [expr {$x + 5.0}] [lindex $ys end]
+    rect m6 [expr {$x - 2.0}] [lindex $ys 0] [expr {$x + 2.0}] [lindex $ys end]
+    set attach [expr {[lindex $ys 0] - $plate_half_m5 + 3.0}]
     via via4 $x $attach
-    set cap_attach(s,$x) $attach
-
-    set x [expr {$cap_x + $side * $cg_x}]
-    foreach y $cg_ys {
-        put $plate_cell cg_$placed_cg $x $y
-        square m6 $x $y $cover
-        incr placed_cg
-    }
-    rect m5 [expr {$x - 5.0}] [lindex $cg_ys 0] [expr {$x + 5.0}] [lindex $cg_ys 2]
-    rect m6 [expr {$x - 2.0}] [lindex $cg_ys 0] [expr {$x + 2.0}] [lindex $cg_ys 2]
-    set attach [expr {[lindex $cg_ys 0] - $plate_half_m5 + 3.0}]
-    via via4 $x $attach
-    set cap_attach(vdd,$x) $attach
+    set cap_attach($net,$x) $attach
 }
+array set placed {cs 0 cg 0}
+foreach side {-1 1} {
+    plate_column cs s [expr {$cap_x + $side * $cs_x}] $cs_ys
+    plate_column cg vdd [expr {$cap_x + $side * $cg_x}] $cg_ys
+}
+set placed_cs $placed(cs)
+set placed_cg $placed(cg)
 if {$placed_cs != $cs_plates || $placed_cg != $cg_plates} { error "plate count differs from CS and CG" }
 for {set k 0} {$k < $cs_plates} {incr k} { check_size cs_$k $plate_size }
 for {set k 0} {$k < $cg_plates} {incr k} { check_size cg_$k $plate_size }
