@@ -201,10 +201,13 @@ least when cold and loop gain is least when hot. The other ends were tried with 
 corners were chosen (development runs, schematic, not kept): ss with bcs passives at 3.6 V and -20 C gave
 64.9 dB and 0.78 mV, and ff with wcs passives gave 63.9 dB at 3.0 V and 85 C and 65.1 dB at 3.6 V and -20 C.
 
-The configuration runs the loop and preamp benches against the project's limits (phase margin at least 50 deg,
-loop_pm_first and loop_pm_sampling at least 45 deg, loop_out_dc at most 10 mV, preamp margin at least 50 deg).
-Its whole run takes about a minute on two cores. The channel bench is too long for it, so it was run once at
-each crossing with `signoff sim` and is not part of CI.
+The configuration runs the short benches (loop, preamp, threshold and the core alone) against the project's
+limits: phase margin at least 50 deg, loop_pm_first and loop_pm_sampling at least 45 deg, loop_out_dc at most
+10 mV, preamp margin at least 50 deg, each comparator threshold within +-0.25 mV, and the core's untrimmed
+error at most 10 mV. The core is the extracted layout, as in column.toml. Its whole run in the CI run of
+2026-12-20 took 2 minutes on 8 cores and ended in SIGNOFF PASS. The channel bench is too long for CI, so it
+was run once at each crossing with `signoff sim` on the final sources (extracted core, 2026-12-20) and is not
+part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -214,136 +217,169 @@ each crossing with `signoff sim` and is not part of CI.
      - loop gain (dB)
      - out_dc (mV)
      - preamp pm (deg)
+     - threshold (mV)
+     - core alone (mV)
      - error (mV)
      - settle (us)
      - residual (steps)
+     - opening (mV)
      - g_high (V)
      - cmp_peak (V)
      - untrimmed (mV)
    * - ss_cold_high
-     - 92.4, 97.9, 91.9
-     - 65.8
+     - 92.2, 97.3, 91.7
+     - 60.2
      - 0.42
-     - 95.5
-     - 1.32
-     - 1.23
-     - **1.04**
-     - -0.18
-     - 1.12
-     - -0.80
-   * - ff_hot_low
-     - 92.1, 95.4, 97.0
-     - 58.7
-     - 4.05
-     - 96.0
-     - 1.94
-     - 1.33
-     - 0.43
-     - 0.10
-     - 0.97
-     - 0.89
-   * - sf_cold
-     - 92.9, 99.0, 91.5
-     - 66.4
-     - 0.34
-     - 96.2
-     - 0.55
-     - 1.22
-     - 0.42
-     - -0.09
-     - 1.01
-     - -1.81
-   * - sf_hot
-     - 92.0, 96.4, 95.5
-     - 63.0
-     - 1.83
-     - 95.7
-     - 0.97
-     - 1.32
-     - 0.30
-     - 0.07
-     - 1.08
-     - 1.89
-   * - fs_cold
-     - 92.8, 98.7, 91.5
-     - 66.2
-     - 0.33
-     - 96.1
-     - 0.74
-     - 1.22
-     - 0.07
-     - -0.15
-     - 0.97
-     - -1.50
-   * - fs_hot
-     - 91.9, 96.1, 95.5
-     - 62.8
-     - 1.98
-     - 95.7
-     - 1.13
-     - 1.32
-     - 0.00
-     - 0.01
-     - 1.02
-     - 2.24
-   * - ss_cold_bcs
-     - 92.8, 98.2, 91.9
-     - 63.9
-     - 0.63
-     - 96.6
-     - 0.69
-     - 1.24
-     - 0.70
-     - -0.16
-     - 1.09
-     - -1.11
-   * - ss_hot_bcs
-     - 91.7, 94.4, 96.8
-     - 58.0
-     - 4.71
-     - 97.6
+     - 94.2
+     - within 0.03
+     - 1.40
      - 1.62
-     - 1.35
-     - 0.29
-     - -0.02
-     - 1.06
-     - 1.88
-   * - ff_hot_wcs
-     - 92.0, 96.9, 94.4
-     - 64.9
+     - 1.24
+     - 0.25
+     - 0.81
+     - -0.19
      - 1.11
-     - 95.7
-     - 1.47
-     - 1.30
+     - 1.17
+   * - ff_hot_low
+     - 91.9, 94.4, 97.1
+     - 55.2
+     - 4.05
+     - 94.6
+     - within 0.03
+     - 3.28
+     - 1.87
+     - 1.35
+     - 0.09
+     - 0.82
+     - 0.09
+     - 0.97
+     - 2.50
+   * - sf_cold
+     - 92.7, 98.5, 91.4
+     - 60.2
+     - 0.34
+     - 94.9
+     - within 0.03
+     - 1.95
+     - 1.70
+     - 1.24
+     - 0.36
+     - 0.59
+     - -0.10
+     - 1.03
+     - 0.05
+   * - sf_hot
+     - 91.8, 95.9, 95.3
+     - 58.3
+     - 1.83
+     - 94.4
+     - within 0.03
+     - 4.39
+     - 1.49
+     - 1.35
      - 0.08
-     - 0.08
+     - 0.54
+     - 0.06
+     - 1.08
+     - 4.17
+   * - fs_cold
+     - 92.6, 98.2, 91.3
+     - 60.1
+     - 0.33
+     - 94.8
+     - within 0.03
+     - 2.01
+     - 1.77
+     - 1.24
+     - 0.29
+     - 0.63
+     - -0.16
+     - 0.93
+     - 0.04
+   * - fs_hot
+     - 91.8, 95.6, 95.2
+     - 58.2
+     - 1.98
+     - 94.3
+     - within 0.03
+     - 4.41
+     - 1.50
+     - 1.35
+     - 0.02
+     - 0.58
+     - -0.00
+     - 1.02
+     - 4.18
+   * - ss_cold_bcs
+     - 92.6, 97.6, 91.6
+     - 58.4
+     - 0.63
+     - 95.3
+     - within 0.03
+     - 2.02
+     - 1.85
+     - 1.26
+     - 0.24
+     - 0.59
+     - -0.18
+     - 1.07
+     - 0.16
+   * - ss_hot_bcs
+     - 91.5, 93.3, 96.7
+     - 54.7
+     - 4.72
+     - 96.2
+     - within 0.03
+     - 3.78
+     - 2.07
+     - 1.37
+     - 0.37
+     - 0.81
+     - -0.03
+     - 1.06
+     - 3.06
+   * - ff_hot_wcs
+     - 91.9, 96.5, 94.4
+     - 59.9
+     - 1.11
+     - 94.3
+     - within 0.03
+     - 5.06
+     - 1.87
+     - 1.33
+     - 0.50
+     - 0.73
+     - 0.07
      - 1.00
-     - 2.31
+     - 4.76
 
-The loop and preamp figures come from `signoff run signoff/crossed.toml` of 2026-12-20 (schematic, SIGNOFF
-PASS). The channel figures come from `signoff sim` of the channel bench at each crossing on the same day
-(schematic). Calibration ended in 7 slots at every crossing, so the bias lines started from the cold supply
-ramp everywhere.
 
-- **Buffer and bias.** Every crossing meets every row. Loop gain is least at 2.5 V at the hot crossings with the
-  low supply (57.95 dB at ss_hot_bcs, 58.7 dB at ff_hot_low), below the 60 dB that the plan asks of ss_cold. The
-  code sweep at those two corners stays within 1.24 and 1.52 mV, with a spread of 1.84 and 1.43 mV over 0.5
-  to 2.5 V against the 2.0 mV that the error budget gives finite gain (`signoff sim` of the sweep bench,
-  2026-12-20, schematic). No device of the core or bias was changed.
-- **First decision at ss_cold_high.** The search kept bit 4 in slot 2 with the column 0.55 mV below in, then
-  cleared every lower bit and held code 16, 1.13 mV off (1.04 steps). The preamp was right (outp 10 mV below
-  outn at the strobe), but the StrongARM's inner nodes x1 and x2 are not reset between strobes and still held
-  1.08 and 1.42 V from the overload of slot 1, so x1, which started lower, pulled lo1 down first. A development run of the channel
-  bench to 12.4 us with the latch nodes saved showed this (schematic, not kept). With preamp and latch alone
-  and static inputs, the threshold lies between 0 and +0.5 mV at ss_cold_high, and a decision after a +2 mV
-  one shows no memory (development decks, schematic, not kept). At ss_cold the same imbalance has the other
-  sign and happened to agree with the input. The fault is in the latch, which is not changed here, and
-  the case stands in signoff/pending as crossed_first_decision. In a development copy of the project, a
-  minimum sg13_lv PMOS between x1 and x2, on while cmp_clk is low, brought the residual to 0.04 steps at
-  ss_cold_high and to 0.13 steps at tt (0.88 in the whole run of 2026-12-19), with cmp_peak unchanged
-  (`signoff sim` of the channel bench, schematic, not kept).
-- **x2 above vddl.** The 1.42 V on x2 at ss_cold_high is over the 1.32 V rating of the sg13_lv devices. No row
-  watches the latch's inner nodes, so this is written down here only.
+The threshold column gives the largest of the three approaches, which the bench resolves to 62 uV. The core
+alone is the row core_untrimmed_error. Calibration ended in 7 slots at every crossing.
+
+- **Buffer and bias.** Every crossing meets every row, and no device of the core or bias was changed for
+  them. Loop gain is least at 2.5 V at the hot crossings with the low supply, below the 60 dB that the plan
+  asks of ss_cold. With the first cut (schematic) it was 57.95 dB at ss_hot_bcs and 58.7 dB at ff_hot_low,
+  and the code sweep at those corners stayed within 1.24 and 1.52 mV (`signoff sim` of the sweep bench,
+  2026-12-20, schematic). On the extracted core the loop gain is lower again (Layout, loop gain), and the
+  error in the table above keeps more than 2.9 mV of margin.
+- **First decision at ss_cold_high (first cut).** The search kept bit 4 in slot 2 with the column 0.55 mV
+  below in, then cleared every lower bit and held code 16, 1.13 mV off (1.04 steps). The preamp was right
+  (outp 10 mV below outn at the strobe), but the StrongARM's inner nodes x1 and x2 still held 1.08 and
+  1.42 V from the overload of slot 1, so x1, which started lower, pulled lo1 down first. A development run
+  of the channel bench to 12.4 us with the latch nodes saved showed this (schematic, not kept). It is the
+  memory of the design review's finding 10, and the equalizer between x1 and x2 (Comparator, "Decision that
+  follows the last one") removed it: the residual at ss_cold_high is now 0.25 step.
+- **Level-shifter kick in the first slot after calibration.** The channel at ss_hot_bcs ended slot 7 with a
+  residual of 0.94 step, 0.6 mV above slot 8, which keeps the same code with the input one LSB higher. en falls at the clk of slot 7, inside the
+  sampling window, and the enable level shifter's 2u/8u load, whose gate is vcp, kicked vcp by 2.7 mV at
+  the end of sampling, which left g 0.22 mV low (a hand run of the channel deck to 28.6 us with the bias
+  lines saved, extracted core). The load is now 0.5u/2u with the same current, and the residual at
+  ss_hot_bcs is 0.37 step.
+- **Latch inner nodes above vddl.** At ss_cold_high (vddl 1.32 V) x1 and x2 reach 1.38 V at each strobe
+  (the threshold deck run by hand with the latch nodes saved, comparator schematic), 60 mV over the sg13_lv
+  supply for a few nanoseconds; with the first cut they reached 1.42 V after the overload. No row watches the
+  latch's inner nodes, so this is written down here only.
 
 Layout
 ------
