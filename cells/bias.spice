@@ -34,7 +34,7 @@ XMpull vbp enable_p vdd vdd sg13_hv_pmos w=2u l=0.4u             $ tail off whil
 * Its gate is kept small because en falls while g is sampled in the first slot after calibration, and
 * a 2u/8u load kicked vcp there by 2.7 mV.
 XMlsn enable_n en vss vss sg13_hv_nmos w=2u l=0.45u              $ 1.08 V gate still beats the load tenfold
-XMlsp enable_n vcp vdd vdd sg13_hv_pmos w=0.5u l=2u              $ 0.3 uA load, small gate on vcp
+XMlsp enable_n vcp vdd vdd sg13_hv_pmos w=0.5u l=2u              $ fraction of a uA, small gate on vcp
 XMinvp enable_p enable_n vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMinvn enable_p enable_n vss vss sg13_hv_nmos w=1u l=0.45u
 

@@ -93,7 +93,9 @@ Comparator
   every calibration slot (-0.15 mV in slot 2 at tt), in slots 7 and 8 as well, where the residual and the
   offset are read, although the product runs no comparator phases after calibration. Plate A's selection is
   now gated by en inside the preamp (a NOR of the inverted cmp_sel and hold), so plate A stays on in once
-  done is high. In slot 7 of the channel bench the column no longer moves after the opening at 3.75 us.
+  done is high. In slot 7 of the channel bench the column no longer moves after the opening at 3.75 us
+  (schematic). On the extracted core it drifts by about 0.13 mV over the hold in every slot, through the
+  coupling of o (Layout, o beside the column's tracks).
 
 Benches and logic
 -----------------
@@ -374,8 +376,9 @@ alone is the row core_untrimmed_error. Calibration ended in 7 slots at every cro
   residual of 0.94 step, 0.6 mV above slot 8, which keeps the same code with the input one LSB higher. en falls at the clk of slot 7, inside the
   sampling window, and the enable level shifter's 2u/8u load, whose gate is vcp, kicked vcp by 2.7 mV at
   the end of sampling, which left g 0.22 mV low (a hand run of the channel deck to 28.6 us with the bias
-  lines saved, extracted core). The load is now 0.5u/2u with the same current, and the residual at
-  ss_hot_bcs is 0.37 step.
+  lines saved, extracted core). The load is now 0.5u/2u. It carries 0.04 to 0.19 uA more than the old one
+  (operating points of bias alone with en high at tt, ss_cold and ff_hot, schematic), and enable_n still sits
+  within 2.3 mV of vss. The residual at ss_hot_bcs is now 0.37 step.
 - **Latch inner nodes above vddl.** At ss_cold_high (vddl 1.32 V) x1 and x2 reach 1.38 V at each strobe
   (the threshold deck run by hand with the latch nodes saved, comparator schematic), 60 mV over the sg13_lv
   supply for a few nanoseconds; with the first cut they reached 1.42 V after the overload. No row watches the
@@ -416,7 +419,7 @@ commit that names the fix.
   Metal2 of SAZ. The bias lines now keep an empty track from anything that switches, the ph_b, vcn,
   vcp and az spines stand beside their devices, g takes a track that no other riser crosses, the
   devices of a row are aligned at the top, SAZ stands at the row end beside the phase inverters, and
-  SAZ has no Metal2 along its source and drain. g to az is now 1.2 fF, and apart from s, whose
+  SAZ has no Metal2 along its source and drain. g to az is now 1.2 fF (1.3 fF after o moved, below), and apart from s, whose
   coupling only adds to CS, no other net that follows the output level couples 0.1 fF to g.
 - **g beside the half step plate.** The g spine first ran 1 um from the plate_half spine for 30 um
   (2.5 fF, enough to make the half step more than a whole step). g now drops between CS and CG, and

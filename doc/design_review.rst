@@ -181,14 +181,16 @@ Review of the calibration timing change
      - ph_f ends at 3.75 us, cmp_az at 3.45 us, plate A lands on out at 3.47 us, and the strobe stays at
        3.93 to 3.97 us, 180 ns after the opening.
      - residual_steps of the channel bench (as finding 9); the preamp outputs around the strobe were read
-       in the channel bench's waveforms at tt and ff_hot.
+       in the channel bench's waveforms at tt and ff_hot (schematic, before the core was drawn).
    * - 15
      - Plate A's out-side switch kicked the held column when cmp_sel fell, in slots 7 and 8 too, where the
        after-trim figures are read.
      - minor
      - Plate A's selection is gated by en inside the preamp, so plate A stays on in once done is high.
-     - error and residual rows, read after done; in slot 7 of the channel bench the column no longer moves
-       after the opening at 3.75 us.
+     - error and residual rows, read after done. At tt the column moves by -0.13 mV (schematic) and -0.10 mV
+       (extracted) from 3.925 us to the end of slot 6, when cmp_sel falls, and by 0.00 and +0.04 mV in
+       slot 7, where the extracted core's held column only drifts (channel bench, schematic run and whole
+       run of 2026-12-20).
    * - 16
      - Each preamp input gate keeps kT/C noise on about 0.41 pF when auto-zero opens (about 0.17 mV rms at
        ff_hot), which transient runs cannot show.
