@@ -112,9 +112,9 @@ Longer runs are make targets of their own or `signoff sim signoff/column.toml BE
 ## Simulation time
 
 The last CI run of 2026-12-20 on a clean clone (set-up, build, layout, tests and the three whole runs) took
-15.8 minutes on 8 cores and 109 CPU-minutes, inside the 30-minute aim. The column run took 13 minutes of it,
-core.toml 40 s and crossed.toml 2 minutes. An earlier clean-clone run of the same day, with the same figures,
-took 14.4 minutes. With every core busy, a 4 us slot of the whole channel with the extracted core took 16 to
+16.5 minutes on 8 cores, inside the 30-minute aim. The column run took 13 minutes of it, core.toml 40 s and
+crossed.toml 2 minutes. Two earlier clean-clone runs of the same day, with the same figures, took 14.4 and
+15.8 minutes (99 and 109 CPU-minutes). With every core busy, a 4 us slot of the whole channel with the extracted core took 16 to
 21 seconds (the channel bench at tt, 16 slots in 262 s; an offset sample, 8 slots in 170 s, both in that
 earlier run). On a 2-core machine the same work would take about 55 minutes, so there the 20 offset samples
 (160 of the 256 slots of the column run) are the first place to save.
