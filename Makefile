@@ -1,7 +1,7 @@
 RTL := rtl/trim_sar_cosim.v rtl/trim_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout channel test check clean
+.PHONY: all setup layout channel logic flow test check clean
 
 all: build/trim_sar.so
 
@@ -31,6 +31,14 @@ setup:
 channel: all
 	signoff sim signoff/column.toml channel --corner tt
 
+# Icarus bench and reset test of trim_sar, and its place and route, each held to its rows
+logic:
+	signoff sim signoff/column.toml logic --corner tt --out build/sim_logic
+	signoff sim signoff/column.toml reset --corner tt --out build/sim_reset
+
+flow:
+	signoff sim signoff/column.toml flow --corner tt --out build/sim_flow
+
 # pytest exits 5 when it collects nothing, which is reported and not taken as a pass of any test
 test:
 	status=0; python3 -m pytest -q tests || status=$$?; \
@@ -44,4 +52,4 @@ check: all layout test
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/trim_sar.so build/layout
+	rm -rf build/cosim build/trim_sar.so build/layout build/logic build/flow

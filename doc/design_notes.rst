@@ -139,6 +139,78 @@ Benches and logic
   bench (sampling state) failed at tt in gmin and source stepping, although the core does not use vbp. The
   bench now gives g and o a nodeset at their sampled level (vdd - 0.6 V), and all three corners converge.
 
+Logic
+-----
+
+trim_sar is held to its rows by three command benches that run no analog corner. The logic bench runs it in
+Icarus against a behavioural channel whose held error is offset - (code - 15.5)·step, plus half a step while
+done is low, and whose comparator sets dec when that error is above its threshold. We expect the search to end
+on the code whose held residual lies above threshold - step/2 and at most threshold + step/2, or on code 0 or
+31 beyond the trim range. done must rise at the clk of slot 7. Counted from the release of rst_n this is the
+sixth rising clk edge, because the clk of slot 1 comes before the release. The bench also checks the reset
+values, the code under trial in each of slots 2 to 6, and that trim and done stay put after done while dec
+keeps toggling.
+
+The cases cover:
+
+- offsets from -20 to +20 steps in tenths of a step, 1% of a step either side of every boundary, the centre
+  of every code and 100 steps beyond each end,
+- steps of 0.9, 1.0 and 1.31 mV (vddl at 1.08 V, nominal, extracted at ff_hot),
+- comparator thresholds of 0, ±0.25 and ±0.45 mV (the threshold rows and the 3σ budget),
+- a first decision of 0, 1 or unknown, which must be discarded,
+- a reset at 150 ns (clk high) and at 2 us of each of slots 1 to 11, after which the search restarts from
+  10000 and ends right.
+
+The reset test drives every input unknown, then floating, pulls rst_n low while clk and dec are still
+undriven, and checks that trim and done are known under reset and through ten slots of a search whose first
+decision is unknown.
+
+The flow (flow/run.sh) runs the kit's stock OpenROAD flow into build/flow with the slow and fast Liberty
+corners of the kit, and then times the routed netlist with its extracted parasitics in OpenSTA, one corner at
+a time, with a 5% derate early and late. The period is the 4 us slot. dec is required 0.1 us before the
+clk edge that takes it, and trim and done 0.3 us after their edge, so that they settle while ph_s is high.
+Synthesis gives 44 cells with 12 flip-flops, placed at 25% utilisation. A run takes about a minute on two
+cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - where
+   * - logic_bench
+     - 0 failures in 7,581 cases
+     - Icarus
+   * - logic_reset
+     - 0 unknown outputs in 44 checks
+     - Icarus
+   * - logic_setup
+     - 99.22 ns
+     - slow corner, dec to trim[0]
+   * - logic_hold
+     - 0.129 ns
+     - fast corner, trim[1] to itself
+   * - logic_routed
+     - 0 violations
+     - detailed router
+
+- **Hold on the outputs.** With a minimum output delay of 0 and 0.2 ns of clock uncertainty for hold, the
+  first run left 0.08 ns of hold slack on trim[2] at the fast corner, and the flow had put 23 delay cells
+  into the flip-flop loops. The outputs need no hold, because ph_s has been high since 0.1 us before the
+  clk edge. The SDC now gives them a minimum delay of 100 ns and a hold uncertainty of 0.05 ns, and no
+  delay cell is left.
+- **Empty router report.** The detailed router writes an empty DRC report when routing is clean, so an
+  empty file does not show that the route finished. flow/figures.py counts the report's entries and fails
+  unless the router's log reaches the end of detailed routing with the same count.
+- **Check of the code under trial.** The bench's first cut compared only the bits from the trial bit up,
+  so a search that set a lower bit early would have passed. It now compares the whole code. Edited copies
+  of trim_sar (done a slot early or late, one bit's sense inverted, first decision kept, next trial bit
+  not set, another reset code) each failed every case, and a register left without reset failed the reset
+  test.
+
+The planted fault done_slot_early sets done while bit 0 is still under trial. Applied by hand to a copy, it
+made the logic bench report 7,581 failures in 7,581 cases, where the clean sources report none.
+
 Crossed corners
 ---------------
 
