@@ -1,7 +1,7 @@
 RTL := rtl/trim_sar_cosim.v rtl/trim_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout channel test check clean
+.PHONY: all setup layout channel plots test check clean
 
 all: build/trim_sar.so
 
@@ -30,6 +30,14 @@ setup:
 
 channel: all
 	signoff sim signoff/column.toml channel --corner tt
+
+# The datasheet benches have no row, so CI does not run them and this target does
+PLOTS := build/plots
+
+plots: all layout
+	signoff sim signoff/column.toml channel --corner tt -j 3 --out $(PLOTS)/channel
+	signoff sim signoff/column.toml load supply_step --corner tt,ss_cold,ff_hot -j 3 --out $(PLOTS)/corners
+	python3 doc/plots.py --channel $(PLOTS)/channel --corners $(PLOTS)/corners --out doc
 
 # pytest exits 5 when it collects nothing, which is reported and not taken as a pass of any test
 test:

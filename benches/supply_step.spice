@@ -1,12 +1,12 @@
 coulee-column core alone at a fixed code, steps of vdd and vddl at mid-scale
 
 * The core and bias run alone at the start code with done high, as after calibration. The channel
-* would add only the comparator, whose bias is off once done is high, at 30 times the run time.
+* would add only the comparator, whose bias is off once done is high, at ten times the run time.
 .include "$ROOT/benches/core_alone.spice"
 
 * SUPPLY STEPS
 * Each step is 50 mV towards the middle of the specified range, with a 100 ns edge, 2 us into
-* slot 5 (vdd) and slot 8 (vddl). Slots 2 and 3 still drift by 20 uV after the cold start, so the
+* slot 5 (vdd) and slot 8 (vddl). Slots 2 and 3 still drift by 30 uV after the cold start, so the
 * first reference is slot 4.
 .param vdd_step = {vdd < 3.3 ? 0.05 : -0.05}
 .param vddl_step = {vddl < 1.2 ? 0.05 : -0.05}

@@ -513,3 +513,25 @@ sources (`signoff sim --schematic` of the same day, without the estimated wire l
 The core alone (core_slot, start code, half step off) ends 1.67, 1.33 and 5.91 mV from the input at
 tt, ss_cold and ff_hot in the same whole run. The drawn core is 128.45 x 229.65 um (29,500 um2), with
 1,174 fF of extracted wiring capacitance.
+
+Datasheet benches
+-----------------
+
+The supply-step and load benches run the core and bias alone at code 16 with done high (extracted core,
+`signoff sim` of 2026-12-20 at the corner named). Their figures are in doc/datasheet_benches.rst.
+
+- **Falling step from a short first slot.** In the first version of the load bench the falling full-scale
+  step came in slot 2, right after the cold start. Slot 1 ends at 2.08 V instead of 2.5 V at tt, so the
+  step was 0.4 V short, and the heavy loads looked faster than they are (2k/10p 1.33 us and 900 Ohm/12 pF
+  1.60 us at tt, against 1.71 and 2.21 us from a settled 2.5 V). A second slot at 2.5 V now comes before
+  the falling step. Why the core lands short in its first slot was not looked into. The channel discards
+  the first decision, and its first step comes long after.
+- **Reference slot still drifting.** With slot 2 as the reference, the end-of-slot level still moved by
+  20 uV from slot 2 to slot 3 and by 34 uV from slot 3 to slot 4 with nothing changed (tt). A 50 mV step of vddl moves the next slot
+  by about 30 uV, so the next-slot figure was as large as that drift. The supply steps now come after
+  three settling slots, and the levels from slot 4 on agree within 7 uV (a development run with no steps,
+  ten slots at tt).
+- **Phase lines on a stepped supply.** The core-alone bench of signoff/core.toml drives the phases from
+  fixed sources at {vdd}, which would leave the switch gates at the old level after a vdd step. The
+  datasheet benches drive each phase line from the vdd node through 1 kOhm, as the channel's line
+  drivers do, and tie trim4 and done to vddl through 1 kOhm.

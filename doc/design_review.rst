@@ -153,7 +153,8 @@ Review of the first cut
      - major
      - Inherent to the specified stage. The datasheet is to state the sensitivity within a slot and from
        slot to slot, measured, and the supply quality that the error limit implies.
-     - The supply-step bench of the datasheet, not built yet (pending: datasheet).
+     - benches/supply_step.spice, run by `make plots` and not by CI (within a slot 1065 to 1071 mV/V,
+       next slot 0.4 to 4.3 mV/V at tt, ss_cold and ff_hot, extracted core, doc/datasheet_benches.rst).
    * - 13
      - The boost holds the column 200 to 220 mV low until 1.0 us in every slot, so every slot settles at
        1.2 to 1.35 us, with little margin to the stretch settling.

@@ -106,6 +106,7 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 | `make setup channel` | installs the Python packages, builds trim_sar for co-simulation and runs the channel bench at tt, printing its figures |
 | `make setup check` | the same set-up, then the layout, the pytest tests of the measurement code, `signoff run` on each configuration in signoff/ (column, core, crossed), and the pending list; fails on SIGNOFF FAIL or ERROR. CI (.ci/run) calls it |
 | `make layout` | draws the core with layout/core.tcl in Magic and writes build/layout/core.gds |
+| `make plots` | runs the channel bench at tt and the datasheet benches (supply steps, settling against load) at tt, ss_cold and ff_hot with `signoff sim`, and draws doc/step.png, doc/calibration.png and doc/load.png; CI does not run it |
 
 Longer runs are make targets of their own or `signoff sim signoff/column.toml BENCH --corner CORNER`.
 
@@ -143,11 +144,11 @@ level, but the measured error keeps 2.9 mV of margin to the limit at the worst c
 |---|---|
 | cells | one block a file as a SPICE subcircuit (core, cmp_preamp, cmp_latch, bias), with the levels comparator and channel |
 | rtl | trim_sar.sv and its single-vector wrapper for d_cosim |
-| benches | ngspice decks, dut.spice (the channel with trim_sar co-simulated in Verilator), slot_timing.spice and comparator_phases.spice (supplies, phases and column shared by the slot benches), threshold.spice (the comparator alone), core_slot.spice (the core alone), and slots.py, which measures the slot benches |
+| benches | ngspice decks, dut.spice (the channel with trim_sar co-simulated in Verilator), slot_timing.spice and comparator_phases.spice (supplies, phases and column shared by the slot benches), threshold.spice (the comparator alone), core_slot.spice (the core alone), supply_step.spice and load.spice (the datasheet benches, on the core alone from core_alone.spice), slots.py, which measures the slot benches, and load.py |
 | layout | core.tcl, the Magic script that draws the core from the kit's device generators |
 | signoff | column.toml with the locked column.limits.toml, core.toml (the drawn core), crossed.toml (crossed corners) and pending |
 | tests | pytest for slots.py, its cases and the planted fault patches |
-| doc | design review, design notes, the layout picture and its script |
+| doc | design review, design notes, the datasheet benches' figures (datasheet_benches.rst), the plots and their scripts |
 
 ## Open items
 
