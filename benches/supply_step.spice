@@ -22,7 +22,7 @@ Ccolumn column 0 5p
 .options method=gear reltol=1e-4 num_threads=1
 
 .control
-save v(column) v(in_source) v(vdd) v(vddl) i(vvdd) i(vvddl) v(g)
+save v(column) v(in_source) v(vdd) v(vddl) i(vvdd) i(vvddl)
 * Start from every node at zero, as at power-up
 tran 2n 36u 0 20n uic
 
@@ -67,6 +67,10 @@ echo "vdd_current_ua = $&vdd_ua"
 echo "vddl_current_ua = $&vddl_ua"
 set wr_singlescale
 set wr_vecnames
-wrdata supply_step.txt v(column) v(in_source) v(vdd) v(vddl) vdd_current vddl_current v(g)
+let column = v(column)
+let in_source = v(in_source)
+let vdd = v(vdd)
+let vddl = v(vddl)
+wrdata supply_step.txt column in_source vdd vddl vdd_current vddl_current
 .endc
 .end

@@ -145,6 +145,8 @@ its bench, corners, netlist and run folder at the bottom.
 * doc/calibration.png: the trim code and done at the end of each of the first eight slots of the channel
   bench at tt, and the end-of-slot error of each trial.
 * doc/load.png: settling time against load at the three corners, and the falling step into each load at tt.
+* doc/supply.png: the vdd and vddl steps of the supply_step bench at tt and the column's error through the
+  slot of each step and the slot after it.
 
 `python3 doc/plots.py --model FILE` draws doc/model.png, the end-of-slot error of the model and of the
 transistors against the input level. FILE starts with one or more lines beginning with #, which become the
@@ -155,3 +157,4 @@ and one row of three numbers for each level. The model bench is not built yet, s
 .. image:: step.png
 .. image:: calibration.png
 .. image:: load.png
+.. image:: supply.png

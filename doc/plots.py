@@ -24,6 +24,8 @@ ERROR_LIMIT_MV = 5
 MODEL_COLUMNS = ("level_v", "model_mv", "transistor_mv")
 LOAD_LABELS = {"1k_2p5": "1 kOhm, 2.5 pF", "2k_5p": "2 kOhm, 5 pF", "2k_10p": "2 kOhm, 10 pF",
                "900_12p": "900 Ohm, 12 pF"}
+SUPPLY_SIGNALS = ("column", "in_source", "vdd", "vddl")
+SUPPLY_SLOTS = 9
 DPI = 100
 
 
@@ -178,6 +180,35 @@ def load_plot(corners, out):
     plt.close(figure)
 
 
+# SUPPLY STEPS
+
+def supply_plot(corners, out):
+    folder = run_folder(corners, "supply_step", "tt")
+    wave = slots.load(folder / "supply_step.txt", SUPPLY_SIGNALS, SUPPLY_SLOTS)
+    figure, axes = plt.subplots(2, 2, figsize=(9, 5.5), sharex="col")
+
+    for column, (supply, first, limits) in enumerate((("vdd", 5, (-70, 20)), ("vddl", 8, (-3, 3)))):
+        start = slots.slot_start(first - 1)
+        inside = (wave["time"] >= start) & (wave["time"] <= start + 3 * SLOT)
+        time = (wave["time"][inside] - start) * 1e6
+        before = slots.at(wave, supply, slots.slot_start(first))
+        axes[0][column].plot(time, (wave[supply][inside] - before) * 1e3, linewidth=1.2)
+        axes[0][column].set_title(f"{supply} step 2 us into slot {first}", fontsize=9)
+        axes[1][column].plot(time, (wave["column"] - wave["in_source"])[inside] * 1e3, linewidth=1.2)
+        axes[1][column].set_ylim(*limits)
+        axes[1][column].set_xlabel(f"time from the start of slot {first - 1} (us)")
+        for edge in range(1, 3):
+            axes[1][column].axvline(edge * SLOT * 1e6, color="0.5", linestyle=":", linewidth=1)
+    axes[0][0].set_ylabel("supply change (mV)")
+    axes[1][0].set_ylabel("column - input (mV)")
+    for axis in axes.flat:
+        axis.grid(True, linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(figure, source(corners, folder, "supply_step", ["tt"]) + ", core at code 10000 with done high, input 1.5 V")
+    figure.savefig(out / "supply.png", dpi=DPI)
+    plt.close(figure)
+
+
 # MODEL AGAINST TRANSISTORS
 
 def read_model(path):
@@ -230,7 +261,7 @@ def model_plot(path, out):
 def main(arguments):
     parser = argparse.ArgumentParser(description="Datasheet plots from signoff run folders.")
     parser.add_argument("--channel", help="run folder with the channel bench at tt")
-    parser.add_argument("--corners", help="run folder with the load bench at tt, ss_cold and ff_hot")
+    parser.add_argument("--corners", help="run folder with the load bench at tt, ss_cold and ff_hot and supply_step at tt")
     parser.add_argument("--model", help="text file with the columns " + " ".join(MODEL_COLUMNS))
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
     options = parser.parse_args(arguments)
@@ -245,6 +276,7 @@ def main(arguments):
             calibration_plot(options.channel, out)
         if options.corners:
             load_plot(options.corners, out)
+            supply_plot(options.corners, out)
         if options.model:
             model_plot(options.model, out)
     except (MeasurementError, PlotError, OSError) as error:

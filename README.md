@@ -106,7 +106,7 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 | `make setup channel` | installs the Python packages, builds trim_sar for co-simulation and runs the channel bench at tt, printing its figures |
 | `make setup check` | the same set-up, then the layout, the pytest tests of the measurement code, `signoff run` on each configuration in signoff/ (column, core, crossed), and the pending list; fails on SIGNOFF FAIL or ERROR. CI (.ci/run) calls it |
 | `make layout` | draws the core with layout/core.tcl in Magic and writes build/layout/core.gds |
-| `make plots` | runs the channel bench at tt and the datasheet benches (supply steps, settling against load) at tt, ss_cold and ff_hot with `signoff sim`, and draws doc/step.png, doc/calibration.png and doc/load.png; CI does not run it |
+| `make plots` | runs the channel bench at tt and the datasheet benches (supply steps, settling against load) at tt, ss_cold and ff_hot with `signoff sim`, and draws doc/step.png, doc/calibration.png, doc/load.png and doc/supply.png; CI does not run it |
 
 Longer runs are make targets of their own or `signoff sim signoff/column.toml BENCH --corner CORNER`.
 
