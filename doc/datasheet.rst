@@ -168,3 +168,46 @@ and the comparator ignores them once done is high, so the timing generator may k
 
 While done is low a half-step capacitor raises the output by half a step, so the search centres the held
 residual within half a step of zero.
+
+Electrical characteristics
+--------------------------
+
+Every figure is judged at the three corners below, with the column load of 2 kOhm and 5 pF, ibias of 2 uA
+and the input fed through 10 kOhm. The passives follow the process (worst case for slow, best case for
+fast). The crossed corners of signoff/crossed.toml add the other ends of the ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd
+     - vddl
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - -20 C
+     - worst case
+   * - ff_hot
+     - fast
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+     - best case
+
+The tables below are written by doc/datasheet.py from the whole runs of CI, so they always hold the
+figures of one run. A row's value at a corner is its worst over that corner's runs, and the range where
+a row has a lower and an upper limit. "reported" marks a figure that no limit holds.
+
+.. BEGIN FIGURES
+
+.. END FIGURES
