@@ -1,7 +1,7 @@
 RTL := rtl/trim_sar_cosim.v rtl/trim_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout channel test check clean
+.PHONY: all setup layout channel test check clean linearity calibration
 
 all: build/trim_sar.so
 
@@ -30,6 +30,23 @@ setup:
 
 channel: all
 	signoff sim signoff/column.toml channel --corner tt
+
+# RECORDS FROM THE MODEL
+# One run of the model bench at the three corners gives the parameters of both records. A failed run
+# still leaves the records, which then say which corner failed.
+RECORD_RUN := build/records/model/spec/values.csv
+
+$(RECORD_RUN): model/*.py benches/*.spice benches/slots.py cells/*.spice build/trim_sar.so build/layout/core.gds
+	mkdir -p build/records
+	signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/records/model \
+		> build/records/model.log 2>&1 || echo "model bench failed, see build/records/model.log"
+	touch $@
+
+linearity: $(RECORD_RUN)
+	python3 model/records.py linearity
+
+calibration: $(RECORD_RUN)
+	python3 model/records.py calibration
 
 # pytest exits 5 when it collects nothing, which is reported and not taken as a pass of any test
 test:

@@ -12,9 +12,9 @@ from model.decks import CALIBRATION_LEVEL, LEVELS, SLOT  # noqa: E402
 
 SEED = 20261220  # fixed seed of the channel draw
 CHANNELS = 1000
-SAZ_BEFORE, SAZ_AFTER = 0.440e-6, 0.462e-6  # g either side of SAZ opening, before ph_s falls
+SAZ_BEFORE, SAZ_HELD = 0.446e-6, 0.462e-6  # g either side of SAZ opening, before ph_s falls
 REFERENCE_CODE = 16
-CODE_STATES = [(f"bit{bit}", CALIBRATION_LEVEL, 1 << bit, 1) for bit in range(5)]
+CODE_STATES = [("zero", CALIBRATION_LEVEL, 0, 1)] + [(f"bit{bit}", CALIBRATION_LEVEL, 1 << bit, 1) for bit in range(5)]
 HALF_STATE = ("half", CALIBRATION_LEVEL, 0, 0)
 
 
@@ -24,52 +24,72 @@ def label(level):
 
 # BLOCK SIMULATIONS
 
-def charge_terms(env, pairs):
-    """Gate move and coupled charge of every state, from sampling and feedback operating points."""
-    states = [(f"level_{label(level)}", level, 0, 1) for level in LEVELS] + CODE_STATES + [HALF_STATE]
-    body = decks.operating_points(env["vdd"], env["vddl"], states)
-    deck = spice.write_deck(env["folder"], "points", "coulee-column core operating points", body, env)
-    spice.echoed(spice.run(deck), ["operating_points"])
-
-    nets = {net for key in pairs for net in key}
-    terms = {}
-    for name, *_ in states:
-        sampled = spice.read_raw(env["folder"] / f"sample_{name}.raw")
-        held = spice.read_raw(env["folder"] / f"feedback_{name}.raw")
-        moves = {}
-        for net in nets | {"g"}:
-            point = decks.node(net)
-            if point == "0":
-                moves[net] = 0.0
-            elif point in sampled and point in held:
-                moves[net] = held[point] - sampled[point]
-        if "g" not in moves:
-            raise spice.SimulationError("the operating points hold no g")
-        moves = equations.floating_moves(moves, pairs)
-        terms[name] = {"gate_move": moves["g"], "coupling": equations.coupling_charge(moves, pairs),
-                       "sampled_gate": sampled["g"]}
-    return terms
+def neighbourhood(pairs):
+    """g, the nets coupled to it and the neighbours of the floating midpoints."""
+    nets = {"g"} | set(equations.coupled(pairs, "g"))
+    for net in equations.FLOATING:
+        nets |= set(equations.coupled(pairs, net))
+    return sorted(nets)
 
 
-def injection_terms(env):
-    """g's jump as SAZ opens and the column's move as SOUT and SFB open, one slot a level."""
-    body = decks.injection(env["vdd"], env["vddl"], REFERENCE_CODE)
+def injection_terms(env, pairs):
+    """The state that g holds once SAZ has opened, s against the input at that time, and the column's
+    move as SOUT and SFB open."""
+    nets = neighbourhood(pairs)
+    body = decks.injection(env["vdd"], env["vddl"], REFERENCE_CODE, nets)
     deck = spice.write_deck(env["folder"], "injection", "coulee-column core, injection at each level", body,
                             env)
     spice.run(deck)
     wave = spice.read_table(env["folder"] / "injection.txt", ["time", "column", "in_source", "g"])
-    if wave["time"][-1] < (len(LEVELS) + 1) * SLOT - slots.SLOT_END:
+    if wave["time"][-1] < (decks.WARM_UP_SLOTS + len(LEVELS)) * SLOT - slots.SLOT_END:
         raise spice.SimulationError("the injection run ended early")
-    jumps, openings = [], []
+
+    def at(name, time):
+        return float(np.interp(time, wave["time"], wave[name]))
+
+    held, before, inputs, openings = [], [], [], []
     for index in range(len(LEVELS)):
-        start = (index + 1) * SLOT
-
-        def at(name, time):
-            return float(np.interp(time, wave["time"], wave[name]))
-
-        jumps.append(at("g", start + SAZ_AFTER) - at("g", start + SAZ_BEFORE))
+        start = (decks.WARM_UP_SLOTS + index) * SLOT
+        state = {net: at(decks.node(net), start + SAZ_HELD) for net in nets if decks.node(net) in wave}
+        state |= {net: 0.0 for net in nets if decks.node(net) == "0"}
+        held.append(state)
+        before.append(at("g", start + SAZ_BEFORE))
+        inputs.append(at(decks.node("s"), start + SAZ_HELD) - at("in_source", start + SAZ_HELD))
         openings.append(at("column", start + SLOT - slots.SLOT_END) - at("column", start + slots.BEFORE_OPENING))
-    return np.array(jumps), np.array(openings)
+    return held, np.array(before), np.array(inputs), np.array(openings)
+
+
+def charge_terms(env, pairs, held):
+    """Gate move and coupled charge from the held state to the feedback operating point of each level,
+    and from the sampling to the feedback operating point of each code state."""
+    level_states = [(f"level_{label(level)}", level, 0, 1) for level in LEVELS]
+    states = level_states + CODE_STATES + [HALF_STATE]
+    body = decks.operating_points(env["vdd"], env["vddl"], states)
+    deck = spice.write_deck(env["folder"], "points", "coulee-column core operating points", body, env)
+    spice.echoed(spice.run(deck), ["operating_points"])
+
+    nets = {net for key in pairs for net in key} | {"g"}
+    starts = dict(zip((name for name, *_ in level_states), held))
+    terms = {}
+    for name, *_ in states:
+        sampled = spice.read_raw(env["folder"] / f"sample_{name}.raw")
+        feedback = spice.read_raw(env["folder"] / f"feedback_{name}.raw")
+        start = starts.get(name)
+        moves = {}
+        for net in nets:
+            point = decks.node(net)
+            if point == "0":
+                moves[net] = 0.0
+            elif start is not None and net in start and point in feedback:
+                moves[net] = feedback[point] - start[net]
+            elif start is None and point in sampled and point in feedback:
+                moves[net] = feedback[point] - sampled[point]
+        if "g" not in moves:
+            raise spice.SimulationError(f"no move of g in state {name}")
+        moves = equations.floating_moves(moves, pairs)
+        terms[name] = {"gate_move": moves["g"], "coupling": equations.coupling_charge(moves, pairs),
+                       "sampled_gate": sampled["g"]}
+    return terms
 
 
 def threshold(env):
@@ -78,16 +98,16 @@ def threshold(env):
     return spice.echoed(spice.run(deck), ["threshold_mv"])["threshold_mv"] * 1e-3
 
 
-def noise(env):
-    """kT/C estimates from .noise: g with SAZ closed, and the preamp's input gates in auto-zero."""
-    buffer = spice.write_deck(env["folder"], "buffer_noise", "coulee-column core, noise on g while sampled",
-                              decks.buffer_noise(env["vdd"], env["vddl"]), env)
+def noise(env, beta):
+    """kT/C estimates from .noise: g as SAZ opens, and the preamp's input gates as auto-zero ends."""
+    buffer = spice.write_deck(env["folder"], "buffer_noise", "coulee-column core, noise held on g",
+                              decks.buffer_noise(env["vdd"], env["vddl"], beta), env)
     comparator = spice.write_deck(env["folder"], "comparator_noise",
                                   "coulee-column preamp, noise on the input gates in auto-zero",
                                   decks.comparator_noise(env["vdd"], env["vddl"]), env)
-    gate = spice.echoed(spice.run(buffer), ["buffer_noise_v"])["buffer_noise_v"]
+    held = spice.echoed(spice.run(buffer), ["buffer_noise_v"])["buffer_noise_v"]
     inputs = spice.echoed(spice.run(comparator), ["comparator_noise_v"])["comparator_noise_v"]
-    return gate, inputs
+    return held, inputs
 
 
 def transistor_sweep(env):
@@ -115,9 +135,9 @@ class Model:
     def base(self, level):
         """Error at code 0 with the half step off."""
         p = self.p
-        charge = np.array([equations.charge_error(move, coupling, p["saz_charge"], p["total"], p["sampling"])
+        charge = np.array([equations.charge_error(move, coupling, p["total"], p["sampling"])
                            for move, coupling in zip(p["gate_move"], p["coupling"])])
-        return np.interp(level, self.levels, charge + np.array(p["opening"]))
+        return np.interp(level, self.levels, charge + np.array(p["input"]) + np.array(p["opening"]))
 
     def error(self, level, code, done=True):
         return self.base(level) + equations.trim_error(code, self.p["weights"], self.p["half"], done)
@@ -130,8 +150,9 @@ class Model:
         p = self.p
         index = int(np.argmin(abs(self.levels - level)))
         return {
-            "gain": p["total"] * p["gate_move"][index] / p["sampling"],
+            "gain": p["total"] * p["gate_move"][index] / p["sampling"] - p["saz"] - p["sampling_settle"],
             "coupling": -p["coupling"][index] / p["sampling"],
+            "input": p["input"][index],
             "opening": p["opening"][index],
         }
 
@@ -139,28 +160,30 @@ class Model:
 def parameters(env, pairs, area_density):
     gate = equations.coupled(pairs, "g")
     total, sampling = sum(gate.values()), gate["s"]
-    terms = charge_terms(env, pairs)
-    jumps, openings = injection_terms(env)
-    reference = terms[f"level_{label(CALIBRATION_LEVEL)}"]["coupling"]
-    weights = [-(terms[f"bit{bit}"]["coupling"] - reference) / sampling for bit in range(5)]
-    half = -(terms["half"]["coupling"] - reference) / sampling
-    gate_noise, comparator_noise = noise(env)
+    held, before, inputs, openings = injection_terms(env, pairs)
+    terms = charge_terms(env, pairs, held)
+    levels = [terms[f"level_{label(level)}"] for level in LEVELS]
+    reference = terms[f"level_{label(CALIBRATION_LEVEL)}"]
+    weights = [-(terms[f"bit{bit}"]["coupling"] - terms["zero"]["coupling"]) / sampling for bit in range(5)]
+    half = -(terms["half"]["coupling"] - terms["zero"]["coupling"]) / sampling
+    buffer_noise, comparator_noise = noise(env, sampling / total)
     unit = equations.cmim(1.15, 1.15, area_density)
     return {
         "corner": env["name"],
         "levels": list(LEVELS),
         "total": total,
         "sampling": sampling,
-        "gate_move": [terms[f"level_{label(level)}"]["gate_move"] for level in LEVELS],
-        "coupling": [terms[f"level_{label(level)}"]["coupling"] for level in LEVELS],
-        "saz_charge": total * float(np.mean(jumps)),
-        "saz_jump_spread": float(np.ptp(jumps)),
+        "gate_move": [term["gate_move"] for term in levels],
+        "coupling": [term["coupling"] for term in levels],
+        "saz": -float(np.mean([state["g"] for state in held]) - np.mean(before)) * total / sampling,
+        "sampling_settle": -float(np.mean(before) - reference["sampled_gate"]) * total / sampling,
+        "input": list(inputs),
         "opening": list(openings),
         "weights": weights,
         "half": half,
         "step_drawn": equations.trim_step(unit, sampling, env["vddl"]),
         "threshold": threshold(env),
-        "buffer_noise_estimate": gate_noise * total / sampling,
+        "buffer_noise_estimate": buffer_noise,
         "comparator_noise_estimate": comparator_noise,
     }
 
@@ -189,7 +212,7 @@ def main():
 
     predicted = np.array([model.error(level, code) for level in LEVELS])
     step, spread = summary(model)
-    (env["folder"] / "parameters.json").write_text(json.dumps(model.p, indent=1))
+    (env["folder"] / "parameters.json").write_text(json.dumps(model.p | {"transistor_code": code}, indent=1))
 
     p = model.p
     figures = {
@@ -201,7 +224,8 @@ def main():
         figures[f"model_{label(level)}_mv"] = model_error * 1e3
         figures[f"transistor_{label(level)}_mv"] = transistor_error * 1e3
     figures |= {
-        "saz_mv": -p["saz_charge"] / p["sampling"] * 1e3,
+        "saz_mv": p["saz"] * 1e3,
+        "sampling_settle_mv": p["sampling_settle"] * 1e3,
         "step_mv": step * 1e3,
         "step_drawn_mv": p["step_drawn"] * 1e3,
         "half_step_mv": p["half"] * 1e3,

@@ -27,6 +27,17 @@ Ccolumn column 0 5p
 """
 
 
+def comparator_load():
+    """The comparator on in and out as the channel leaves it after calibration, disabled."""
+    return "\n".join([
+        "* COMPARATOR AS THE LOAD OF IN AND OUT",
+        expand(ROOT / "cells" / "comparator.spice"),
+        static_lines(["cmp_az", "cmp_sel", "cmp_clk"], {}),
+        "Xcmp vdd vddl 0 in out cmp_az cmp_sel cmp_clk en vbp dec comparator",
+        "",
+    ])
+
+
 def static_lines(names, levels):
     lines = []
     for name in names:
@@ -61,6 +72,7 @@ def operating_points(vdd, vddl, states):
         "Vin in_source 0 1.5",
         "Rin in_source in 10k",
         CORE,
+        comparator_load(),
         "* DC SERVO ON G",
         "Vtarget target 0 1.5",
         "Gservo 0 servo out target 1u",
@@ -109,16 +121,22 @@ def operating_points(vdd, vddl, states):
 
 # INJECTION TRANSIENT
 
-def injection(vdd, vddl, code, levels=LEVELS, first=CALIBRATION_LEVEL):
-    """Core and bias with a fixed code, one slot a level after a first slot from a cold start."""
+WARM_UP_SLOTS = 2
+
+
+def injection(vdd, vddl, code, nets, levels=LEVELS, first=CALIBRATION_LEVEL):
+    """Core and bias with a fixed code and the comparator as load, one slot a level after two slots
+    from a cold start."""
+    sequence = [first] * WARM_UP_SLOTS + list(levels)
     points = [f"0 {first}"]
-    for index, level in enumerate(levels, start=1):
-        start = index * SLOT
-        previous = first if index == 1 else levels[index - 2]
-        points.append(f"{start * 1e6:.3f}u {previous} {start * 1e6 + 0.002:.3f}u {level}")
-    stop = (len(levels) + 1) * SLOT
+    for index in range(1, len(sequence)):
+        start = index * SLOT * 1e6
+        points.append(f"{start:.3f}u {sequence[index - 1]} {start + 0.002:.3f}u {sequence[index]}")
+    stop = len(sequence) * SLOT
+    enable_off = (WARM_UP_SLOTS - 1) * SLOT + 0.1e-6
     trims = {f"trim{bit}": vddl * value for bit, value in enumerate(bits(code))}
     trims["done"] = vddl
+    probes = " ".join(f"v({node(net)})" for net in nets if node(net) != "0")
     return "\n".join([
         "* SUPPLIES AND REFERENCE",
         f"Vvdd vdd 0 PWL(0 0 50n {vdd})",
@@ -138,22 +156,24 @@ def injection(vdd, vddl, code, levels=LEVELS, first=CALIBRATION_LEVEL):
         "",
         "* TRIM HELD, HALF STEP OFF",
         static_lines(list(trims), trims),
-        "Ven en_source 0 0",
+        "* en falls at the logic clock of the last warm-up slot, as it does when done rises in the channel.",
+        f"Ven en_source 0 PWL(0 {vddl} {enable_off * 1e6:.3f}u {vddl} {enable_off * 1e6 + 0.002:.3f}u 0)",
         "Ren en_source en 1k",
         "",
         "* INPUT, ONE LEVEL A SLOT",
         "Vin in_source 0 PWL(" + " ".join(points) + ")",
         "Rin in_source in 10k",
         CORE,
+        comparator_load(),
         ".options method=gear reltol=1e-4 num_threads=1",
         "",
         ".control",
-        "save v(column) v(in_source) v(g) v(o)",
+        f"save v(column) v(in_source) {probes}",
         "* Start from every node at zero, as at power-up",
         f"tran 2n {stop * 1e6:.3f}u 0 20n uic",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata injection.txt column in_source g o",
+        f"wrdata injection.txt v(column) v(in_source) {probes}",
         ".endc",
     ])
 
@@ -201,8 +221,8 @@ echo "threshold_mv = $&threshold"
 
 # NOISE
 
-def buffer_noise(vdd, vddl):
-    """Core and bias in the sampling state, noise on g with SAZ closed."""
+def buffer_noise(vdd, vddl, beta):
+    """Core and bias in the sampling state, noise of the charge that g keeps when SAZ opens."""
     return "\n".join([
         "* SUPPLIES AND REFERENCE",
         f"Vvdd vdd 0 {vdd}",
@@ -217,12 +237,17 @@ def buffer_noise(vdd, vddl):
         "Vin in_source 0 dc 1.5 ac 1",
         "Rin in_source in 10k",
         CORE,
+        "* PROBES",
+        "* g keeps Ctot*v(g) - CS*v(s), which leaves v(g)/beta - v(s) at the output. The probes load nothing.",
+        f"Eheld held 0 g 0 {1 / beta:.6g}",
+        "Einput input_copy 0 xcore.s 0 1",
+        "",
         ".options rshunt=1e12",
         f".nodeset v(g)={vdd - 0.6:.4f} v(o)={vdd - 0.6:.4f}",
         "",
         ".control",
         "op",
-        "noise v(g) vin dec 20 1 10g",
+        "noise v(held, input_copy) vin dec 20 1 10g",
         "setplot noise2",
         "echo \"buffer_noise_v = $&onoise_total\"",
         ".endc",
@@ -230,7 +255,7 @@ def buffer_noise(vdd, vddl):
 
 
 def comparator_noise(vdd, vddl):
-    """Preamp with the latch as its load, in auto-zero, differential noise on the input gates."""
+    """Preamp with the latch as its load in auto-zero, noise held on the input gates."""
     return "\n".join([
         "* SUPPLIES AND REFERENCE",
         f"Vvdd vdd 0 {vdd}",
@@ -252,11 +277,18 @@ def comparator_noise(vdd, vddl):
         "Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp bias",
         "Xpre vdd 0 in out cmp_az cmp_sel en vbp outp outn outp outn cmp_preamp",
         "Xlat vddl 0 outp outn cmp_clk dec cmp_latch",
+        "",
+        "* PROBES",
+        "* Each input gate keeps its charge across its input capacitor, so the noise that stays is that of",
+        "* the gate against its plate. The plates stay connected and their own noise is not held.",
+        "Eheld_a held_a 0 xpre.ga xpre.pa 1",
+        "Eheld_b held_b 0 xpre.gb xpre.pb 1",
+        "",
         ".options rshunt=1e12",
         "",
         ".control",
         "op",
-        "noise v(xpre.ga, xpre.gb) vin dec 20 1 10g",
+        "noise v(held_a, held_b) vin dec 20 1 10g",
         "setplot noise2",
         "echo \"comparator_noise_v = $&onoise_total\"",
         ".endc",

@@ -9,7 +9,6 @@ BIT_UNITS = (1, 2, 4, 8, 16)
 OFFSET_UNITS = 15  # plus the half unit of two in series
 CS_PLATES, CS_PLATE_AREA = 4, 20.8 * 20.8
 FLOATING = ("offset_mid", "half_mid")  # series midpoints, reset only while ph_az is high
-SAZ_GATES = ("ph_az", "ph_az_n")  # their charge is in g's jump as SAZ opens
 
 
 class ModelError(Exception):
@@ -83,15 +82,15 @@ def floating_moves(moves, pairs, floating=FLOATING):
     return dict(moves) | {net: float(solved[index[net]]) for net in present}
 
 
-def coupling_charge(moves, pairs, exclude=("g", "s") + SAZ_GATES):
+def coupling_charge(moves, pairs, exclude=("g", "s")):
     """Charge that the moves of the nets around g push onto it, sum of C_gn * dV_n."""
     return sum(value * moves.get(net, 0.0) for net, value in coupled(pairs, "g").items()
                if net not in exclude)
 
 
-def charge_error(gate_move, coupling, injected, total, sampling):
-    """Vout - Vin = (Ctot * dVg - sum C_gn dV_n - Q_inj) / CS, from the charge held on g."""
-    return (total * gate_move - coupling - injected) / sampling
+def charge_error(gate_move, coupling, total, sampling):
+    """Vout - Vin = (Ctot * dVg - sum C_gn * dV_n) / CS, from the charge that g holds after SAZ opens."""
+    return (total * gate_move - coupling) / sampling
 
 
 # TRIM

@@ -165,7 +165,8 @@ def read_table(path, names):
         raise SimulationError(f"{path} is garbled or short")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path} holds values that are not finite")
-    columns = dict(zip(header, data.T))
+    header = [name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name for name in header]
+    columns = dict(zip((name.lower() for name in header), data.T))
     missing = [name for name in names if name not in columns]
     if missing:
         raise SimulationError(f"{path} lacks {', '.join(missing)}")

@@ -62,17 +62,17 @@ def test_series_midpoint_divides_the_plate_step():
     assert moves["half_mid"] == pytest.approx(-0.3)
 
 
-def test_coupling_leaves_out_g_s_and_saz_gates():
-    pairs = {frozenset(("g", net)): 1e-15 for net in ("s", "ph_az", "ph_az_n", "x", "plate0")}
-    moves = {"g": 1.0, "s": 1.0, "ph_az": -3.3, "ph_az_n": 3.3, "x": 0.5, "plate0": 1.2}
-    assert equations.coupling_charge(moves, pairs) == pytest.approx(1.7e-15)
+def test_coupling_leaves_out_g_and_s():
+    pairs = {frozenset(("g", net)): 1e-15 for net in ("s", "ph_az", "x", "plate0")}
+    pairs[frozenset(("x", "plate0"))] = 5e-15
+    moves = {"g": 1.0, "s": 1.0, "ph_az": -3.3, "x": 0.5, "plate0": 1.2}
+    assert equations.coupling_charge(moves, pairs) == pytest.approx(-1.6e-15)
 
 
 def test_charge_error_signs():
-    # 1 mV on g with beta 0.4 is 2.5 mV at the output, and injected charge lowers it
-    assert equations.charge_error(1e-3, 0.0, 0.0, 2.5e-12, 1e-12) == pytest.approx(2.5e-3)
-    assert equations.charge_error(0.0, 0.0, 1e-15, 2.5e-12, 1e-12) == pytest.approx(-1e-3)
-    assert equations.charge_error(0.0, 2e-15, 0.0, 2.5e-12, 1e-12) == pytest.approx(-2e-3)
+    # 1 mV on g with beta 0.4 is 2.5 mV at the output, and charge pushed onto g lowers it
+    assert equations.charge_error(1e-3, 0.0, 2.5e-12, 1e-12) == pytest.approx(2.5e-3)
+    assert equations.charge_error(0.0, 2e-15, 2.5e-12, 1e-12) == pytest.approx(-2e-3)
 
 
 # TRIM AND SEARCH
@@ -144,7 +144,7 @@ def parameters(**changes):
     count = len(LEVELS)
     values = {
         "levels": list(LEVELS), "total": 2.5e-12, "sampling": 1e-12,
-        "gate_move": [0.0] * count, "coupling": [0.0] * count, "saz_charge": 0.0, "opening": [0.0] * count,
+        "gate_move": [0.0] * count, "coupling": [0.0] * count, "input": [0.0] * count, "opening": [0.0] * count,
         "weights": [-1e-3 * units for units in equations.BIT_UNITS], "half": 0.5e-3, "threshold": 0.0,
     }
     return values | changes
@@ -159,7 +159,7 @@ def test_model_gain_term_grows_towards_low_levels():
 
 
 def test_model_code_centres_the_untrimmed_offset():
-    model = Model(parameters(saz_charge=-15.3e-15))
+    model = Model(parameters(coupling=[-15.3e-15] * len(LEVELS)))
     assert model.error(1.5, 0) == pytest.approx(15.3e-3)
     assert model.calibrated_code() == 15
     assert model.error(1.5, 15) == pytest.approx(0.3e-3)

@@ -1,0 +1,82 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import equations  # noqa: E402
+from model.bench import CALIBRATION_LEVEL, CHANNELS, SEED, Model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "build" / "records" / "model" / "spec" / "model"
+RECORDS = ROOT / "build" / "records"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+PANEL_CODES = 256
+
+
+def load(corner):
+    path = RUN / corner / "parameters.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"no parameters from the model bench at {corner} ({path})")
+    return Model(json.loads(path.read_text()))
+
+
+def linearity(model):
+    levels = 0.5 + np.arange(PANEL_CODES) * 2 / (PANEL_CODES - 1)
+    code = model.p["transistor_code"]
+    errors = np.array([model.error(level, code) for level in levels])
+    inl, dnl = equations.inl_dnl(levels, levels + errors)
+    table = "\n".join(f"{index} {level:.5f} {error * 1e3:.4f} {integral:.5f} {differential:.5f}"
+                      for index, (level, error, integral, differential)
+                      in enumerate(zip(levels, errors, inl, np.concatenate(([0.0], dnl)))))
+    summary = (f"code {code}: worst error {np.max(np.abs(errors)) * 1e3:.3f} mV, "
+               f"INL {np.max(np.abs(inl)):.4f} LSB, DNL {np.max(np.abs(dnl)):.4f} LSB")
+    return summary, "panel_code level_v error_mv inl_lsb dnl_lsb\n" + table + "\n"
+
+
+def calibration(model):
+    p = model.p
+    codes, offsets = equations.draw_channels(
+        CHANNELS, model.error(CALIBRATION_LEVEL, 0), p["weights"], p["half"], p["threshold"],
+        p["buffer_noise_estimate"], p["comparator_noise_estimate"], SEED)
+    step = float(np.mean([abs(weight) / units for weight, units in zip(p["weights"], equations.BIT_UNITS)]))
+    result = equations.spread(codes, offsets, step)
+    values, counts = np.unique(codes, return_counts=True)
+    histogram = ", ".join(f"{value}: {count}" for value, count in zip(values, counts))
+    return (f"{CHANNELS} channels, seed {SEED}: offset sigma after trim {result['offset_sigma'] * 1e3:.3f} mV "
+            f"(mean {result['offset_mean'] * 1e3:.3f} mV), worst residual "
+            f"{result['residual_worst_steps']:.2f} steps, share over one step "
+            f"{result['residual_over_one_step'] * 100:.1f} %, final codes {{{histogram}}}; "
+            f"noise per slot (estimates) buffer {p['buffer_noise_estimate'] * 1e6:.0f} uV rms, "
+            f"comparator {p['comparator_noise_estimate'] * 1e6:.0f} uV rms")
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[1] not in ("linearity", "calibration"):
+        print("usage: records.py {linearity,calibration}")
+        return 2
+    record = arguments[1]
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    lines, failed = [], False
+    for corner in CORNERS:
+        try:
+            model = load(corner)
+            if record == "linearity":
+                summary, table = linearity(model)
+                (RECORDS / f"linearity_{corner}.txt").write_text(table)
+            else:
+                summary = calibration(model)
+        except (FileNotFoundError, KeyError, ValueError, equations.ModelError) as error:
+            summary, failed = f"FAILED: {error}", True
+        lines.append(f"{corner}: {summary}")
+    text = (f"{record}, model with parameters from the model bench (extracted core)\n"
+            + "\n".join(lines) + "\n")
+    (RECORDS / f"{record}.txt").write_text(text)
+    print(text, end="")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
