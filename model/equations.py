@@ -45,6 +45,7 @@ def capacitances(netlist, area_density, cell="core"):
             pairs[key] = pairs.get(key, 0.0) + value
     if not pairs:
         raise ModelError(f"no capacitance in subcircuit {cell}")
+    require(pairs)
     return pairs
 
 
@@ -54,6 +55,14 @@ def spice_number(text):
     if not match:
         raise ModelError(f"not a SPICE number: {text}")
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def require(pairs, nets=("g", "s") + FLOATING):
+    """The extracted core must carry the names of the nets that the model reads."""
+    named = {net for key in pairs for net in key}
+    missing = [net for net in nets if net not in named]
+    if missing:
+        raise ModelError(f"the extracted core names no net {', '.join(missing)}")
 
 
 def coupled(pairs, net):

@@ -14,6 +14,8 @@ from model.decks import LEVELS  # noqa: E402
 NETLIST = """* cells
 .subckt core g s plate0 vdd
 X1 g s cap_cmim l=10u w=10u
+X5 g offset_mid cap_cmim l=1.15u w=1.15u
+X6 g half_mid cap_cmim l=1.15u w=1.15u
 X2 g plate0 cap_cmim l=1.15u w=1.15u
 X3 g g cap_cmim l=1.15u w=1.15u
 X4 x g vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -36,6 +38,11 @@ def test_capacitances_sum_wiring_and_plates():
     assert gate["s"] == pytest.approx(150e-15 + 40e-18 * 40)
     assert gate["plate0"] == pytest.approx(2.16775e-15)
     assert "g" not in gate and "x" not in gate
+
+
+def test_capacitances_need_the_named_nets():
+    with pytest.raises(equations.ModelError, match="half_mid"):
+        equations.capacitances(NETLIST.replace("half_mid", "net_n4_85"), 1.5e-15)
 
 
 def test_capacitances_need_the_cell():
