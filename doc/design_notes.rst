@@ -513,3 +513,122 @@ sources (`signoff sim --schematic` of the same day, without the estimated wire l
 The core alone (core_slot, start code, half step off) ends 1.67, 1.33 and 5.91 mV from the input at
 tt, ss_cold and ff_hot in the same whole run. The drawn core is 128.45 x 229.65 um (29,500 um2), with
 1,174 fF of extracted wiring capacitance.
+
+Model
+-----
+
+The model in model/ evaluates the charge that g holds from the moment SAZ opens to the end of the
+feedback phase. For a level V, a code and the state of the half step it gives
+
+    Vout - Vin = (Ctot·ΔVg - Σ C_gn·ΔV_n) / CS + (Vs - Vin) + opening(V) + trim(code, done)
+
+where the sum runs over every net n that couples to g. Its parameters come from block simulations that
+the model bench (row model) runs at its own corner on the extracted core, with the bias and the comparator
+as schematics:
+
+- The held state is read in a transient of core and bias with the comparator as load, two warm-up slots
+  and then one slot at each of the nine sweep levels (code 16, done high). g, s and every net around g
+  are taken 12 ns after SAZ opens, before ph_s falls.
+- The end state is an operating point of the feedback phase at each level, with g set by the loop bench's
+  servo, so ΔVg is the finite-gain term and ΔV_n carries the g-to-az coupling.
+- Capacitances are read from the extracted netlist, with cap_cmim at the area capacitance of the corner's
+  cap section. The series midpoints float once ph_az falls, and their moves are solved from charge.
+- The bit weights and the half step are differences of operating-point pairs at 1.5 V.
+- opening(V) is the column's move from 3.73 us to the end of the slot in the same transient.
+- The comparator's threshold comes from the threshold deck after a cold start (four halvings).
+- The sampled noise of g and of the preamp's input gates is an estimate from .noise.
+
+The transistor sweep runs in the same bench. The model is evaluated at the transistors' final code and
+also predicts its own code from its untrimmed error, the half step and the threshold. The figures below
+come from `make linearity` and `make calibration` (the model bench at the three corners, then the model
+alone, 2026-12-20, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - error_mv (worst model against transistors over the nine levels)
+     - 0.27
+     - 0.26
+     - 0.80
+   * - code, model_code
+     - 17, 17
+     - 16, 16
+     - 19, 19
+   * - untrimmed error at code 0, half step off (mV)
+     - 19.83
+     - 16.90
+     - 24.96
+   * - mean step, half step (mV)
+     - 1.19, 0.55
+     - 1.05, 0.50
+     - 1.34, 0.61
+   * - SAZ as it opens, sampling left unsettled (mV)
+     - 0.38, -0.93
+     - 0.26, -0.80
+     - 0.61, 0.16
+   * - finite gain at 0.5, 1.5 and 2.5 V (mV)
+     - 0.91, 0.74, 0.46
+     - 0.29, 0.17, -0.06
+     - 2.33, 1.90, 1.29
+   * - s against in as SAZ opens, at 1.5 V (mV)
+     - 0.45
+     - 0.59
+     - 0.41
+   * - opening at 0.5, 1.5 and 2.5 V (mV)
+     - 0.62, 0.37, -0.19
+     - 0.56, 0.26, -0.41
+     - 0.58, 0.43, -0.06
+   * - sampled noise of the buffer, estimate (uV rms)
+     - 143
+     - 127
+     - 163
+   * - sampled noise of the comparator, estimate (uV rms)
+     - 165
+     - 144
+     - 190
+   * - offset sigma after trim over 1000 channels (mV)
+     - 0.39
+     - 0.14
+     - 0.64
+   * - worst residual, share above one step
+     - 0.77 step, 0
+     - 1.14 steps, 0.1 %
+     - 0.67 step, 0
+
+The linearity record puts the 256 panel codes at the transistors' final code through the model, which
+interpolates its terms linearly between the nine levels. The worst error is 1.68, 1.22 and 2.25 mV at tt,
+ss_cold and ff_hot, the INL 0.04 to 0.06 LSB and the DNL below 0.002 LSB. The channel draw includes the
+cap_cmim mismatch of every trim unit and of the offset capacitor and a fresh draw of both noise estimates at
+each decision, but no transistor mismatch, so its offset sigma is set by the trim step and the noise. The
+transistor offset bench remains the figure for the row offset_sigma.
+
+- **Sampling not settled when SAZ opens.** The first model took g's sampled level from an operating point
+  of the sampling phase and SAZ's charge from g's jump across its opening. At 0.44 us g is still rising
+  after the boost (3.6 mV in the last 90 ns at tt), and the level that g holds differs from the operating
+  point by +0.32 mV at tt and -0.14 mV at ff_hot. The model now starts from the transient's state just
+  after SAZ opens.
+- **Offset on s.** While g settles, CS draws its charge through SIN and the 10 kOhm source, so s sits about
+  0.45 mV above in when SAZ opens (tt). With the held state from the transient but without this term, the
+  model read 0.43 mV below the core's own transient at every level (tt). The first model, which had
+  neither, stood 1.43 mV from the transistor sweep at ff_hot (row model missed). The held s is now a term
+  of its own, and the model meets the core's transient within 0.06 mV at every level.
+- **Comparator noise read on the gate.** The noise of the input gate alone came to 0.46 mV rms at tt, most
+  of it above 700 MHz. That is the noise of the plate's own switch, which the gate follows through the input
+  capacitor and which is not held when auto-zero ends. The deck now reads each gate against its plate.
+- **Comparator as load.** The channel's comparator loads in and out after calibration. Added to the block
+  decks, it brought the model about 0.05 mV closer to the sweep at tt and ff_hot (block runs against the
+  same sweeps).
+- **First level after calibration.** At ff_hot the sweep's slot 8 (0.5 V, the first slot after done
+  rises) lies 0.80 mV above the model, while every other level lies within 0.29 mV. Letting en fall during
+  the transient's warm-up, as it does in the channel, did not change this, and the cause is not found.
+- **SAZ's dummy as the planted model fault.** Wiring the g-side PMOS dummy of SAZ to ph_az_n moves the
+  untrimmed error of the core alone by about 6.6 mV at tt, to 8.2, 6.4 and 9.1 mV at tt, ss_cold and
+  ff_hot, still under the 10 mV of the row core_untrimmed_error, and the calibration trims it away. The
+  planted fault is therefore the offset plate's driver taking bit4_n at its gate
+  (tests/faults/offset_plate_input.patch). It moves the core alone to 37.1, 33.6 and 39.0 mV, and in the
+  model bench at tt the untrimmed error moves from 19.83 to 1.54 mV and the mean step from 1.19 to 1.42 mV,
+  with transistors and model both ending at code 1 (0.24 mV apart).

@@ -79,7 +79,10 @@ Findings of the first review
      - minor
      - The model bench evaluates the model at the code read from the transistor run and prints its own
        code beside it.
-     - The model bench, which is not built yet (pending).
+     - The model bench (row model) runs its block simulations and the transistor sweep at each corner,
+       reads trim[4:0] at the end of the sweep, evaluates the model at that code and prints the model's
+       own code beside it (17, 16 and 19 at tt, ss_cold and ff_hot for both, model within 0.27, 0.26
+       and 0.80 mV of the transistors, `signoff sim` of 2026-12-20, extracted core).
 
 Cases of the second reading of the plan
 ---------------------------------------
@@ -99,8 +102,8 @@ Cases of the second reading of the plan
      - major
      - The channel, sweep and offset benches read the error at the end of the slot, after ph_f has
        fallen. SFB opens a few nanoseconds after SOUT, and both switches were made small.
-     - error_mv of the channel and sweep benches, offset_mv of the offset bench. The model bench will read
-       at the same time (pending).
+     - error_mv of the channel and sweep benches, offset_mv of the offset bench. The model bench's own
+       sweep reads at the same time, and its opening term runs to the same instant.
    * - 10
      - The hv preamp on vdd drives sg13_lv latch gates, and nothing held its outputs within their rating at
        power-up, in an overload or while disabled.
@@ -195,8 +198,12 @@ Review of the calibration timing change
      - Each preamp input gate keeps kT/C noise on about 0.41 pF when auto-zero opens (about 0.17 mV rms at
        ff_hot), which transient runs cannot show.
      - minor
-     - To be carried by the model as an estimate, with the spread of the residual over many channels.
+     - Carried by the model as an estimate, with the spread of the residual over many channels.
        The transient mismatch runs give the comparator a random offset of 0.17 mV sigma at tt (threshold
        bench, 20 samples, development run), so with the noise estimate 3 sigma is about 0.7 mV, above
        the 0.45 mV that the error budget gives the comparator.
-     - The model, not built yet (pending: column:spec:model).
+     - The model bench estimates the noise that each input gate keeps against its plate from .noise,
+       165, 144 and 190 uV rms at tt, ss_cold and ff_hot (estimate), and draws it at every decision of
+       its 1000 channels (`make calibration`). It leaves no residual above one step at tt and ff_hot and
+       0.1 % of the channels above it at ss_cold, worst 1.14 steps. The model carries no transistor
+       mismatch, so the comparator's random offset is not in that draw.

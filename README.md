@@ -46,7 +46,7 @@ estimated wire loads, which left it when the core was drawn. Rows not built yet 
 | offset_sigma_untrimmed | reported | 0.33 | | | 0.39 | extracted core, 20 samples |
 | phase_margin (second feedback phase) | at least 50 deg | 92.2 | 92.3 | 92.0 | 92.4, 92.5, 92.2 | extracted core |
 | preamp_phase_margin | at least 50 deg | 94.5 | 96.2 | 93.7 | 94.5, 96.2, 93.7 | schematic (the comparator is not drawn) |
-| model | at most 1 mV | not built | not built | not built | | pending |
+| model | at most 1 mV | 0.27 | 0.26 | 0.80 | | extracted core, `signoff sim` of the model bench, 2026-12-20 |
 | logic_bench | 0 failures | not built | | | | pending |
 | logic_reset | 0 unknown outputs | not built | | | | pending |
 | logic_setup | at least 0 ns | not built | | | | pending |
@@ -127,10 +127,10 @@ extracted core.
 | source | budget | extracted core, whole run of 2026-12-20 |
 |---|---|---|
 | trim quantisation, half a step at ff_hot | 0.55 mV | step 1.31 mV at ff_hot, so half a step is 0.66 mV; the TopMetal1 over each unit makes the step larger than drawn |
-| comparator residual after auto-zero, 3 sigma | 0.45 mV | nominal threshold within 0.06 mV; the random part (0.17 mV sigma, a development mismatch run of the threshold bench) and the kT/C estimate (0.17 mV rms) together give about 0.7 mV at 3 sigma, over its budget; the model is to carry it |
+| comparator residual after auto-zero, 3 sigma | 0.45 mV | nominal threshold within 0.06 mV; the random part (0.17 mV sigma, a development mismatch run of the threshold bench) and the kT/C estimate (0.17 mV rms) together give about 0.7 mV at 3 sigma, over its budget; the model carries the noise (165, 144 and 190 uV rms at tt, ss_cold and ff_hot, estimate) |
 | finite loop gain across 0.5 to 2.5 V | 2.0 mV | loop gain 59.5 dB at tt, 61.2 at ss_cold, 56.2 at ff_hot; sweep spread 2.2, 2.2 and 3.3 mV |
 | injection and g-to-o coupling that vary with code | 0.5 mV | within the sweep spread, which the extracted g-to-az coupling widens (doc/design_notes.rst) |
-| settling left at 3.75 us, droop of g and of the held column, sampled noise (estimate) | 0.4 mV | settled to 8 mV by 1.36 us; noise not estimated yet (model) |
+| settling left at 3.75 us, droop of g and of the held column, sampled noise (estimate) | 0.4 mV | settled to 8 mV by 1.36 us; sampled noise of the buffer 143, 127 and 163 uV rms at tt, ss_cold and ff_hot (model, estimate) |
 | level-dependent injection of SOUT and SFB as they open | 1.1 mV | 0.62 mV at tt (row opening) |
 | margin | 0 | the worst error is 2.05 mV, at ff_hot |
 
@@ -144,13 +144,14 @@ level, but the measured error keeps 2.9 mV of margin to the limit at the worst c
 | cells | one block a file as a SPICE subcircuit (core, cmp_preamp, cmp_latch, bias), with the levels comparator and channel |
 | rtl | trim_sar.sv and its single-vector wrapper for d_cosim |
 | benches | ngspice decks, dut.spice (the channel with trim_sar co-simulated in Verilator), slot_timing.spice and comparator_phases.spice (supplies, phases and column shared by the slot benches), threshold.spice (the comparator alone), core_slot.spice (the core alone), and slots.py, which measures the slot benches |
+| model | the model of errors and noise (equations.py), its block decks (decks.py), the command of the model bench (bench.py) and the linearity and calibration records (records.py, `make linearity` and `make calibration`, written to build/records) |
 | layout | core.tcl, the Magic script that draws the core from the kit's device generators |
 | signoff | column.toml with the locked column.limits.toml, core.toml (the drawn core), crossed.toml (crossed corners) and pending |
-| tests | pytest for slots.py, its cases and the planted fault patches |
+| tests | pytest for slots.py and the model, the cases of slots.py and the planted fault patches |
 | doc | design review, design notes, the layout picture and its script |
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. The model of errors and noise, the
-logic's own bench, its reset test and its OpenROAD flow, the planted logic and model faults and the datasheet
-are not built yet. Every locked row that is built is met at every corner on the extracted core.
+signoff/pending lists what is not met or not built yet, and CI prints it. The logic's own bench, its reset
+test and its OpenROAD flow, the planted logic fault and the datasheet are not built yet. The model, its bench
+and its planted fault are built and still stand in signoff/pending. Every locked row that is built is met at every corner on the extracted core.
