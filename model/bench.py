@@ -14,7 +14,8 @@ SEED = 20261220  # fixed seed of the channel draw
 CHANNELS = 1000
 SAZ_BEFORE, SAZ_HELD = 0.446e-6, 0.462e-6  # g either side of SAZ opening, before ph_s falls
 REFERENCE_CODE = 16
-CODE_STATES = [("zero", CALIBRATION_LEVEL, 0, 1)] + [(f"bit{bit}", CALIBRATION_LEVEL, 1 << bit, 1) for bit in range(5)]
+CODE_STATES = [("zero", CALIBRATION_LEVEL, 0, 1)]
+CODE_STATES += [(f"bit{bit}", CALIBRATION_LEVEL, 1 << bit, 1) for bit in range(5)]
 HALF_STATE = ("half", CALIBRATION_LEVEL, 0, 0)
 
 
@@ -44,15 +45,18 @@ def injection_terms(env, pairs):
     if wave["time"][-1] < (decks.WARM_UP_SLOTS + len(LEVELS)) * SLOT - slots.SLOT_END:
         raise spice.SimulationError("the injection run ended early")
 
+    missing = [net for net in nets if decks.node(net) not in wave and decks.node(net) != "0"]
+    if missing:
+        raise spice.SimulationError(f"the injection run wrote no {', '.join(missing)}")
+
     def at(name, time):
         return float(np.interp(time, wave["time"], wave[name]))
 
     held, before, inputs, openings = [], [], [], []
     for index in range(len(LEVELS)):
         start = (decks.WARM_UP_SLOTS + index) * SLOT
-        state = {net: at(decks.node(net), start + SAZ_HELD) for net in nets if decks.node(net) in wave}
-        state |= {net: 0.0 for net in nets if decks.node(net) == "0"}
-        held.append(state)
+        held.append({net: 0.0 if decks.node(net) == "0" else at(decks.node(net), start + SAZ_HELD)
+                     for net in nets})
         before.append(at("g", start + SAZ_BEFORE))
         inputs.append(at(decks.node("s"), start + SAZ_HELD) - at("in_source", start + SAZ_HELD))
         openings.append(at("column", start + SLOT - slots.SLOT_END) - at("column", start + slots.BEFORE_OPENING))
@@ -68,24 +72,22 @@ def charge_terms(env, pairs, held):
     deck = spice.write_deck(env["folder"], "points", "coulee-column core operating points", body, env)
     spice.echoed(spice.run(deck), ["operating_points"])
 
-    nets = {net for key in pairs for net in key} | {"g"}
+    nets = neighbourhood(pairs)
     starts = dict(zip((name for name, *_ in level_states), held))
     terms = {}
     for name, *_ in states:
         sampled = spice.read_raw(env["folder"] / f"sample_{name}.raw")
         feedback = spice.read_raw(env["folder"] / f"feedback_{name}.raw")
-        start = starts.get(name)
+        start = starts.get(name) or {net: sampled.get(decks.node(net), 0.0) for net in nets}
         moves = {}
         for net in nets:
             point = decks.node(net)
             if point == "0":
                 moves[net] = 0.0
-            elif start is not None and net in start and point in feedback:
+            elif point in feedback and point in sampled:
                 moves[net] = feedback[point] - start[net]
-            elif start is None and point in sampled and point in feedback:
-                moves[net] = feedback[point] - sampled[point]
-        if "g" not in moves:
-            raise spice.SimulationError(f"no move of g in state {name}")
+            else:
+                raise spice.SimulationError(f"the operating points of {name} hold no {point}")
         moves = equations.floating_moves(moves, pairs)
         terms[name] = {"gate_move": moves["g"], "coupling": equations.coupling_charge(moves, pairs),
                        "sampled_gate": sampled["g"]}

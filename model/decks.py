@@ -213,8 +213,11 @@ while $trial < 4
   let next = $trial + 1
   set trial = "$&next"
 end
+* A threshold beyond either end of the search prints nothing, so the model bench fails
 let threshold = ($held_low + $held_high) / 2
-echo "threshold_mv = $&threshold"
+if abs(threshold) < 0.44
+  echo "threshold_mv = $&threshold"
+end
 .endc"""
     return circuit + control
 

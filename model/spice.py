@@ -102,7 +102,7 @@ def run(deck, minutes=20):
 def check_log(text, name="deck"):
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith(("warning", "note")) or "errors" in lowered and "0 errors" in lowered:
+        if lowered.startswith(("warning", "note")):
             continue
         if any(word in lowered for word in FAILURES):
             raise SimulationError(f"{name}: {line.strip()}")
@@ -145,7 +145,7 @@ def read_raw(path):
         raise SimulationError(f"{path} is garbled or holds values that are not finite")
     voltages = {}
     for name, value in zip(names, values):
-        match = re.fullmatch(r"v\((.+)\)", name.lower()) if name.lower().startswith("v(") else None
+        match = re.fullmatch(r"v\((.+)\)", name.lower())
         voltages[match.group(1) if match else name.lower()] = value
     return voltages
 
