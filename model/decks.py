@@ -27,15 +27,28 @@ Ccolumn column 0 5p
 """
 
 
-def comparator_load():
-    """The comparator on in and out as the channel leaves it after calibration, disabled."""
+def comparator_load(phases=None):
+    """The comparator on in and out as the channel leaves it after calibration, disabled.
+
+    phases: lines that drive cmp_az, cmp_sel and cmp_clk, static low without them.
+    """
     return "\n".join([
         "* COMPARATOR AS THE LOAD OF IN AND OUT",
         expand(ROOT / "cells" / "comparator.spice"),
-        static_lines(["cmp_az", "cmp_sel", "cmp_clk"], {}),
+        phases or static_lines(["cmp_az", "cmp_sel", "cmp_clk"], {}),
         "Xcmp vdd vddl 0 in out cmp_az cmp_sel cmp_clk en vbp dec comparator",
         "",
     ])
+
+
+def pulses(name, level, start, width, slots):
+    """A pulse in each of the first slots through 1 kOhm with 2 ns edges, low afterwards."""
+    points = ["0 0"]
+    for slot in range(slots):
+        rise = slot * SLOT + start
+        points.append(f"{rise * 1e6:.3f}u 0 {rise * 1e6 + 0.002:.3f}u {level} "
+                      f"{(rise + width) * 1e6:.3f}u {level} {(rise + width) * 1e6 + 0.002:.3f}u 0")
+    return f"V{name} {name}_source 0 PWL({' '.join(points)})\nR{name} {name}_source {name} 1k"
 
 
 def static_lines(names, levels):
@@ -164,7 +177,15 @@ def injection(vdd, vddl, code, nets, levels=LEVELS, first=CALIBRATION_LEVEL):
         "Vin in_source 0 PWL(" + " ".join(points) + ")",
         "Rin in_source in 10k",
         CORE,
-        comparator_load(),
+        "* The comparator phases run up to the end of the first level, as the calibration window of the",
+        "* channel runs up to the end of the sweep's first level. An auto-zero with en low leaves the input",
+        "* gates near 0.7 V, a falling step of in pulls them below vss, and their recovery loads in while",
+        "* the buffer samples.",
+        comparator_load("\n".join([
+            pulses("cmp_az", vdd, 2.0e-6, 1.45e-6, WARM_UP_SLOTS + 1),
+            pulses("cmp_sel", vdd, 3.47e-6, 0.51e-6, WARM_UP_SLOTS + 1),
+            pulses("cmp_clk", vddl, 3.93e-6, 0.04e-6, WARM_UP_SLOTS + 1),
+        ])),
         ".options method=gear reltol=1e-4 num_threads=1",
         "",
         ".control",
