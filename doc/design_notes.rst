@@ -527,8 +527,9 @@ the model bench (row model) runs at its own corner on the extracted core, with t
 as schematics:
 
 - The held state is read in a transient of core and bias with the comparator as load, two warm-up slots
-  and then one slot at each of the nine sweep levels (code 16, done high). g, s and every net around g
-  are taken 12 ns after SAZ opens, before ph_s falls.
+  and then one slot at each of the nine sweep levels (code 16, done high). en falls and the comparator
+  phases stop as they do in the channel at the end of calibration. g, s and every net around g are taken
+  12 ns after SAZ opens, before ph_s falls.
 - The end state is an operating point of the feedback phase at each level, with g set by the loop bench's
   servo, so ΔVg is the finite-gain term and ΔV_n carries the g-to-az coupling.
 - Capacitances are read from the extracted netlist, with cap_cmim at the area capacitance of the corner's
@@ -551,17 +552,17 @@ alone, 2026-12-20, extracted core).
      - ss_cold
      - ff_hot
    * - error_mv (worst model against transistors over the nine levels)
-     - 0.27
      - 0.26
-     - 0.80
+     - 0.26
+     - 0.30
    * - code, model_code
      - 17, 17
      - 16, 16
      - 19, 19
    * - untrimmed error at code 0, half step off (mV)
-     - 19.83
+     - 19.82
      - 16.90
-     - 24.96
+     - 24.95
    * - mean step, half step (mV)
      - 1.19, 0.55
      - 1.05, 0.50
@@ -569,18 +570,18 @@ alone, 2026-12-20, extracted core).
    * - SAZ as it opens, sampling left unsettled (mV)
      - 0.38, -0.93
      - 0.26, -0.80
-     - 0.61, 0.16
+     - 0.60, 0.17
    * - finite gain at 0.5, 1.5 and 2.5 V (mV)
-     - 0.91, 0.74, 0.46
-     - 0.29, 0.17, -0.06
-     - 2.33, 1.90, 1.29
+     - 0.90, 0.74, 0.47
+     - 0.29, 0.17, -0.04
+     - 2.35, 1.89, 1.29
    * - s against in as SAZ opens, at 1.5 V (mV)
      - 0.45
      - 0.59
      - 0.41
    * - opening at 0.5, 1.5 and 2.5 V (mV)
      - 0.62, 0.37, -0.19
-     - 0.56, 0.26, -0.41
+     - 0.57, 0.26, -0.41
      - 0.58, 0.43, -0.06
    * - sampled noise of the buffer, estimate (uV rms)
      - 143
@@ -591,17 +592,17 @@ alone, 2026-12-20, extracted core).
      - 144
      - 190
    * - offset sigma after trim over 1000 channels (mV)
-     - 0.39
+     - 0.40
      - 0.14
-     - 0.64
+     - 0.65
    * - worst residual, share above one step
      - 0.77 step, 0
      - 1.14 steps, 0.1 %
-     - 0.67 step, 0
+     - 0.66 step, 0
 
 The linearity record puts the 256 panel codes at the transistors' final code through the model, which
-interpolates its terms linearly between the nine levels. The worst error is 1.68, 1.22 and 2.25 mV at tt,
-ss_cold and ff_hot, the INL 0.04 to 0.06 LSB and the DNL below 0.002 LSB. The channel draw includes the
+interpolates its terms linearly between the nine levels. The worst error is 1.67, 1.20 and 2.25 mV at tt,
+ss_cold and ff_hot, the INL 0.03 to 0.06 LSB and the DNL below 0.002 LSB. The channel draw includes the
 cap_cmim mismatch of every trim unit and of the offset capacitor and a fresh draw of both noise estimates at
 each decision, but no transistor mismatch, so its offset sigma is set by the trim step and the noise. The
 transistor offset bench remains the figure for the row offset_sigma.
@@ -622,13 +623,20 @@ transistor offset bench remains the figure for the row offset_sigma.
 - **Comparator as load.** The channel's comparator loads in and out after calibration. Added to the block
   decks, it brought the model about 0.05 mV closer to the sweep at tt and ff_hot (block runs against the
   same sweeps).
-- **First level after calibration.** At ff_hot the sweep's slot 8 (0.5 V, the first slot after done
-  rises) lies 0.80 mV above the model, while every other level lies within 0.29 mV. Letting en fall during
-  the transient's warm-up, as it does in the channel, did not change this, and the cause is not found.
+- **First level after calibration.** At ff_hot the sweep's slot 8 (0.5 V after 1.5 V) lay 0.80 mV above
+  the model, while every other level lay within 0.29 mV. Letting en fall during the warm-up, as it does in
+  the channel, did not change this. The cause is the comparator. Its phases still run in slot 8, the last
+  slot of the calibration window, and an auto-zero with en low leaves the input gates near 0.7 V. When in
+  falls by 1 V the gates go to -0.27 V and recover slowly at 85 C (-0.24 V 1 us later), and the charge
+  that they draw through the input capacitors flows through the 10 kOhm source, so s sits 0.86 mV above
+  in as SAZ opens, against 0.41 mV at the other levels. The block transient now runs the comparator phases
+  up to the end of its first level, and the model meets slot 8 within 0.30 mV. After calibration the
+  gates keep the level of the last auto-zero, so a later fall of in by more than about 0.7 V below the
+  level of that slot can pull them below vss in the same way. No bench reads that case.
 - **SAZ's dummy as the planted model fault.** Wiring the g-side PMOS dummy of SAZ to ph_az_n moves the
   untrimmed error of the core alone by about 6.6 mV at tt, to 8.2, 6.4 and 9.1 mV at tt, ss_cold and
   ff_hot, still under the 10 mV of the row core_untrimmed_error, and the calibration trims it away. The
   planted fault is therefore the offset plate's driver taking bit4_n at its gate
   (tests/faults/offset_plate_input.patch). It moves the core alone to 37.1, 33.6 and 39.0 mV, and in the
-  model bench at tt the untrimmed error moves from 19.83 to 1.54 mV and the mean step from 1.19 to 1.42 mV,
+  model bench at tt the untrimmed error moves from 19.82 to 1.55 mV and the mean step from 1.19 to 1.42 mV,
   with transistors and model both ending at code 1 (0.24 mV apart).

@@ -81,8 +81,8 @@ Findings of the first review
        code beside it.
      - The model bench (row model) runs its block simulations and the transistor sweep at each corner,
        reads trim[4:0] at the end of the sweep, evaluates the model at that code and prints the model's
-       own code beside it (17, 16 and 19 at tt, ss_cold and ff_hot for both, model within 0.27, 0.26
-       and 0.80 mV of the transistors, `signoff sim` of 2026-12-20, extracted core).
+       own code beside it (17, 16 and 19 at tt, ss_cold and ff_hot for both, model within 0.26, 0.26
+       and 0.30 mV of the transistors, `signoff sim` of 2026-12-20, extracted core).
 
 Cases of the second reading of the plan
 ---------------------------------------

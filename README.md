@@ -46,7 +46,7 @@ estimated wire loads, which left it when the core was drawn. Rows not built yet 
 | offset_sigma_untrimmed | reported | 0.33 | | | 0.39 | extracted core, 20 samples |
 | phase_margin (second feedback phase) | at least 50 deg | 92.2 | 92.3 | 92.0 | 92.4, 92.5, 92.2 | extracted core |
 | preamp_phase_margin | at least 50 deg | 94.5 | 96.2 | 93.7 | 94.5, 96.2, 93.7 | schematic (the comparator is not drawn) |
-| model | at most 1 mV | 0.27 | 0.26 | 0.80 | | extracted core, `signoff sim` of the model bench, 2026-12-20 |
+| model | at most 1 mV | 0.26 | 0.26 | 0.30 | | extracted core, `signoff sim` of the model bench, 2026-12-20 |
 | logic_bench | 0 failures | not built | | | | pending |
 | logic_reset | 0 unknown outputs | not built | | | | pending |
 | logic_setup | at least 0 ns | not built | | | | pending |
