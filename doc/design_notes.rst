@@ -518,7 +518,7 @@ Model
 -----
 
 The model in model/ evaluates the charge that g holds from the moment SAZ opens to the end of the
-feedback phase. For a level V, a code and the state of the half step it gives
+feedback phase. For a level V, a code and the state of the half step it gives::
 
     Vout - Vin = (Ctot·ΔVg - Σ C_gn·ΔV_n) / CS + (Vs - Vin) + opening(V) + trim(code, done)
 
