@@ -1,7 +1,7 @@
 RTL := rtl/trim_sar_cosim.v rtl/trim_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout channel logic flow plots test check clean
+.PHONY: all setup layout channel logic flow plots linearity calibration test check clean
 
 all: build/trim_sar.so
 
@@ -46,6 +46,23 @@ plots: all layout
 	signoff sim signoff/column.toml channel --corner tt -j 3 --out $(PLOTS)/channel
 	signoff sim signoff/column.toml load supply_step --corner tt,ss_cold,ff_hot -j 3 --out $(PLOTS)/corners
 	python3 doc/plots.py --channel $(PLOTS)/channel --corners $(PLOTS)/corners --out doc
+
+# RECORDS FROM THE MODEL
+# One run of the model bench at the three corners gives the parameters of both records. A failed run
+# still leaves the records, which then say which corner failed.
+RECORD_RUN := build/records/model/spec/values.csv
+
+$(RECORD_RUN): model/*.py benches/*.spice benches/slots.py cells/*.spice build/trim_sar.so build/layout/core.gds
+	mkdir -p build/records
+	signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/records/model \
+		> build/records/model.log 2>&1 || echo "model bench failed, see build/records/model.log"
+	touch $@
+
+linearity: $(RECORD_RUN)
+	python3 model/records.py linearity
+
+calibration: $(RECORD_RUN)
+	python3 model/records.py calibration
 
 # pytest exits 5 when it collects nothing, which is reported and not taken as a pass of any test
 test:
