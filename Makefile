@@ -1,7 +1,7 @@
 RTL := rtl/trim_sar_cosim.v rtl/trim_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout channel logic flow plots linearity calibration test check clean
+.PHONY: all setup layout channel logic flow plots datasheet linearity calibration test check clean
 
 all: build/trim_sar.so
 
@@ -39,30 +39,37 @@ logic:
 flow:
 	signoff sim signoff/column.toml flow --corner tt --out build/sim_flow
 
-# The datasheet benches have no row, so CI does not run them and this target does
-PLOTS := build/plots
+# DATASHEET
+# Plots and figure tables from the whole runs of the last `make check`, and the 256-code record from the
+# model parameters of the same run
+RUNS := build/signoff
 
-plots: all layout
-	signoff sim signoff/column.toml channel --corner tt -j 3 --out $(PLOTS)/channel
-	signoff sim signoff/column.toml load supply_step --corner tt,ss_cold,ff_hot -j 3 --out $(PLOTS)/corners
-	python3 doc/plots.py --channel $(PLOTS)/channel --corners $(PLOTS)/corners --out doc
+plots:
+	$(MAKE) linearity MODEL_RUN=$(RUNS)/column
+	python3 doc/plots.py --channel $(RUNS)/column --corners $(RUNS)/column --model $(RUNS)/column \
+		--linearity build/records --out doc
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core_layout.png
+
+datasheet: plots
+	python3 doc/datasheet.py $(RUNS)
 
 # RECORDS FROM THE MODEL
 # One run of the model bench at the three corners gives the parameters of both records. A failed run
-# still leaves the records, which then say which corner failed.
-RECORD_RUN := build/records/model/spec/values.csv
+# still leaves the records, which then say which corner failed. MODEL_RUN=build/signoff/column takes
+# the parameters of the last whole run instead of a run of its own.
+MODEL_RUN ?= build/records/model
 
-$(RECORD_RUN): model/*.py benches/*.spice benches/slots.py cells/*.spice build/trim_sar.so build/layout/core.gds
+build/records/model/spec/values.csv: model/*.py benches/*.spice benches/slots.py cells/*.spice build/trim_sar.so build/layout/core.gds
 	mkdir -p build/records
 	signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/records/model \
 		> build/records/model.log 2>&1 || echo "model bench failed, see build/records/model.log"
 	touch $@
 
-linearity: $(RECORD_RUN)
-	python3 model/records.py linearity
+linearity: $(MODEL_RUN)/spec/values.csv
+	python3 model/records.py linearity $(MODEL_RUN)
 
-calibration: $(RECORD_RUN)
-	python3 model/records.py calibration
+calibration: $(MODEL_RUN)/spec/values.csv
+	python3 model/records.py calibration $(MODEL_RUN)
 
 # pytest exits 5 when it collects nothing, which is reported and not taken as a pass of any test
 test:

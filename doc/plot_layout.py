@@ -1,9 +1,3 @@
-"""Draw the built core GDS to a PNG with the kit's layer colours.
-
-Run with the Python that has the klayout module:
-    $PYTHON_EXE doc/plot_layout.py build/layout/core.gds doc/core_layout.png
-"""
-
 import os
 import sys
 

@@ -1,5 +1,7 @@
 import argparse
+import re
 import sys
+import textwrap
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -21,7 +23,6 @@ RISING_SLOT, FALLING_SLOT = 10, 11  # full-scale steps of the channel bench
 CALIBRATION_SLOTS = range(1, 9)
 SETTLE_LIMIT_US = 2.5
 ERROR_LIMIT_MV = 5
-MODEL_COLUMNS = ("level_v", "model_mv", "transistor_mv")
 LOAD_LABELS = {"1k_2p5": "1 kOhm, 2.5 pF", "2k_5p": "2 kOhm, 5 pF", "2k_10p": "2 kOhm, 10 pF",
                "900_12p": "900 Ohm, 12 pF"}
 SUPPLY_SIGNALS = ("column", "in_source", "vdd", "vddl")
@@ -57,12 +58,13 @@ def netlist_of(folder):
 
 
 def source(top, folder, bench, corners):
-    stamp = datetime.fromtimestamp((folder / "run.log").stat().st_mtime, timezone.utc)
+    log = folder / "run.log" if (folder / "run.log").is_file() else folder / "command.log"
+    stamp = datetime.fromtimestamp(log.stat().st_mtime, timezone.utc)
     return f"{bench} bench at {', '.join(corners)}, {netlist_of(folder)}, run of {stamp:%Y-%m-%d} in {top}"
 
 
 def caption(figure, text):
-    figure.text(0.01, 0.01, f"Source: {text}", fontsize=7, color="0.3")
+    figure.text(0.01, 0.01, textwrap.fill(f"Source: {text}", 140), fontsize=7, color="0.3")
 
 
 # FULL-SCALE STEP
@@ -211,49 +213,76 @@ def supply_plot(corners, out):
 
 # MODEL AGAINST TRANSISTORS
 
-def read_model(path):
-    """Columns level_v, model_mv and transistor_mv; lines starting with # are the caption."""
-    path = Path(path)
+LEVEL_FIGURE = re.compile(r"^(model|transistor)_(\d)p(\d\d)_mv = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
+LINEARITY_COLUMNS = ("panel_code", "level_v", "error_mv", "inl_lsb", "dnl_lsb")
+
+
+def read_model(top, corner):
+    """Levels, model and transistor errors (mV) that the model bench printed at one corner."""
+    folder = run_folder(top, "model", corner)
+    log = folder / "command.log"
+    if not log.is_file():
+        raise PlotError(f"no command.log of the model bench in {folder}")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        if match := LEVEL_FIGURE.match(line.strip()):
+            kind, volts, hundredths, value = match.groups()
+            found.setdefault(int(volts) + int(hundredths) / 100, {})[kind] = float(value)
+    levels = sorted(level for level, pair in found.items() if len(pair) == 2)
+    if len(levels) < 2:
+        raise PlotError(f"the model bench in {folder} printed fewer than two levels with both errors")
+    table = {"level_v": np.array(levels),
+             "model_mv": np.array([found[level]["model"] for level in levels]),
+             "transistor_mv": np.array([found[level]["transistor"] for level in levels])}
+    return table, folder
+
+
+def read_linearity(folder, corner):
+    path = Path(folder) / f"linearity_{corner}.txt"
     if not path.is_file():
-        raise PlotError(f"no model file {path}")
+        raise PlotError(f"no linearity record {path}")
     lines = path.read_text().splitlines()
-    notes = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
-    rows = [line.split() for line in lines if line.strip() and not line.startswith("#")]
-    if not rows or tuple(rows[0]) != MODEL_COLUMNS:
-        raise PlotError(f"{path} must start with the columns {' '.join(MODEL_COLUMNS)}")
-    if not notes:
-        raise PlotError(f"{path} has no # line naming its run")
+    if not lines or tuple(lines[0].split()) != LINEARITY_COLUMNS:
+        raise PlotError(f"{path} must start with the columns {' '.join(LINEARITY_COLUMNS)}")
     try:
-        table = np.array(rows[1:], dtype=float)
+        table = np.array([line.split() for line in lines[1:] if line.strip()], dtype=float)
     except ValueError:
-        raise PlotError(f"{path} holds a line that is not three numbers") from None
-    if table.ndim != 2 or table.shape[1] != len(MODEL_COLUMNS) or table.shape[0] < 2:
-        raise PlotError(f"{path} needs at least two rows of three numbers")
-    if not np.all(np.isfinite(table)):
-        raise PlotError(f"{path} holds values that are not finite")
-    return dict(zip(MODEL_COLUMNS, table.T)), " ".join(notes)
+        raise PlotError(f"{path} holds a line that is not five numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(LINEARITY_COLUMNS) or table.shape[0] < 2:
+        raise PlotError(f"{path} needs at least two rows of five numbers")
+    return dict(zip(LINEARITY_COLUMNS, table.T))
 
 
-def model_plot(path, out):
-    table, text = read_model(path)
-    order = np.argsort(table["level_v"])
-    level = table["level_v"][order]
-    figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    axes[0].plot(level, table["transistor_mv"][order], "o-", label="transistors")
-    axes[0].plot(level, table["model_mv"][order], "s--", label="model")
+def panel_code(level):
+    return (np.asarray(level) - 0.5) * 255 / 2
+
+
+def model_plot(top, linearity, out):
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
+    for corner, colour in zip(CORNERS, ("tab:blue", "tab:green", "tab:orange")):
+        table, folder = read_model(top, corner)
+        if linearity:
+            record = read_linearity(linearity, corner)
+            axes[0].plot(record["panel_code"], record["error_mv"], "-", color=colour, linewidth=1,
+                         label=f"model, 256 codes, {corner}")
+        axes[0].plot(panel_code(table["level_v"]), table["transistor_mv"], "o", color=colour,
+                     label=f"transistors, {corner}")
+        axes[1].plot(panel_code(table["level_v"]), table["model_mv"] - table["transistor_mv"], "o-",
+                     color=colour, label=corner)
     for bound in (ERROR_LIMIT_MV, -ERROR_LIMIT_MV):
         axes[0].axhline(bound, color="tab:red", linestyle=":", linewidth=1)
-    axes[0].set_ylabel("end-of-slot error (mV)")
-    axes[0].legend(fontsize=8)
-    axes[1].plot(level, (table["model_mv"] - table["transistor_mv"])[order], "o-")
     for bound in (1, -1):
         axes[1].axhline(bound, color="tab:red", linestyle=":", linewidth=1)
+    axes[0].set_ylabel("end-of-slot error (mV)")
+    axes[0].legend(fontsize=7, ncol=2)
     axes[1].set_ylabel("model - transistors (mV)")
-    axes[1].set_xlabel("input level (V)")
+    axes[1].set_xlabel("panel code (0.5 V + code x 7.84 mV)")
+    axes[1].legend(fontsize=7)
     for axis in axes:
         axis.grid(True, linewidth=0.4)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, text)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    caption(figure, source(top, folder, "model", CORNERS)
+            + "; 256 codes from the model with that run's parameters at the transistors' final code")
     figure.savefig(out / "model.png", dpi=DPI)
     plt.close(figure)
 
@@ -262,7 +291,8 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="Datasheet plots from signoff run folders.")
     parser.add_argument("--channel", help="run folder with the channel bench at tt")
     parser.add_argument("--corners", help="run folder with the load bench at tt, ss_cold and ff_hot and supply_step at tt")
-    parser.add_argument("--model", help="text file with the columns " + " ".join(MODEL_COLUMNS))
+    parser.add_argument("--model", help="run folder with the model bench at tt, ss_cold and ff_hot")
+    parser.add_argument("--linearity", help="folder with the 256-code records of make linearity")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
     options = parser.parse_args(arguments)
     if not (options.channel or options.corners or options.model):
@@ -278,7 +308,7 @@ def main(arguments):
             load_plot(options.corners, out)
             supply_plot(options.corners, out)
         if options.model:
-            model_plot(options.model, out)
+            model_plot(options.model, options.linearity, out)
     except (MeasurementError, PlotError, OSError) as error:
         print(f"plots: {error}")
         return 1

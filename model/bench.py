@@ -231,7 +231,7 @@ def main():
         "step_mv": step * 1e3,
         "step_drawn_mv": p["step_drawn"] * 1e3,
         "half_step_mv": p["half"] * 1e3,
-        "untrimmed_mv": model.error(CALIBRATION_LEVEL, 0) * 1e3,
+        "code0_mv": model.error(CALIBRATION_LEVEL, 0) * 1e3,
         "threshold_mv": p["threshold"] * 1e3,
         "beta": p["sampling"] / p["total"],
     }

@@ -10,14 +10,14 @@ from model import equations  # noqa: E402
 from model.bench import CALIBRATION_LEVEL, CHANNELS, SEED, Model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-RUN = ROOT / "build" / "records" / "model" / "spec" / "model"
+RUN = ROOT / "build" / "records" / "model"
 RECORDS = ROOT / "build" / "records"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PANEL_CODES = 256
 
 
-def load(corner):
-    path = RUN / corner / "parameters.json"
+def load(corner, run=RUN):
+    path = Path(run) / "spec" / "model" / corner / "parameters.json"
     if not path.is_file():
         raise FileNotFoundError(f"no parameters from the model bench at {corner} ({path})")
     return Model(json.loads(path.read_text()))
@@ -54,15 +54,16 @@ def calibration(model):
 
 
 def main(arguments):
-    if len(arguments) != 2 or arguments[1] not in ("linearity", "calibration"):
-        print("usage: records.py {linearity,calibration}")
+    if len(arguments) not in (2, 3) or arguments[1] not in ("linearity", "calibration"):
+        print("usage: records.py {linearity,calibration} [RUN_FOLDER]")
         return 2
     record = arguments[1]
+    run = Path(arguments[2]) if len(arguments) == 3 else RUN
     RECORDS.mkdir(parents=True, exist_ok=True)
     lines, failed = [], False
     for corner in CORNERS:
         try:
-            model = load(corner)
+            model = load(corner, run)
             if record == "linearity":
                 summary, table = linearity(model)
                 (RECORDS / f"linearity_{corner}.txt").write_text(table)
@@ -71,7 +72,7 @@ def main(arguments):
         except (FileNotFoundError, KeyError, ValueError, equations.ModelError) as error:
             summary, failed = f"FAILED: {error}", True
         lines.append(f"{corner}: {summary}")
-    text = (f"{record}, model with parameters from the model bench (extracted core)\n"
+    text = (f"{record}, model with parameters from the model bench in {run} (extracted core)\n"
             + "\n".join(lines) + "\n")
     (RECORDS / f"{record}.txt").write_text(text)
     print(text, end="")

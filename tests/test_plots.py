@@ -11,50 +11,73 @@ import plots  # noqa: E402
 from slots import SLOT  # noqa: E402
 
 VDDL = 1.2
-MODEL = """# model and transistors at tt, extracted core
-level_v model_mv transistor_mv
-0.5 0.40 0.10
-2.5 -1.60 -1.20
-1.5 0.20 0.30
+MODEL_LOG = """error_mv = 0.27
+code = 17
+model_0p50_mv = 0.40
+transistor_0p50_mv = 0.10
+model_2p50_mv = -1.60
+transistor_2p50_mv = -1.20
+model_1p50_mv = 0.20
+transistor_1p50_mv = 0.30
+saz_mv = 0.37
 """
+LINEARITY = "panel_code level_v error_mv inl_lsb dnl_lsb\n" + "".join(
+    f"{code} {0.5 + code * 2 / 255:.5f} {0.4 - code * 0.008:.4f} 0 0\n" for code in range(256))
 
 
-# MODEL FILE
+def model_run(top, text=MODEL_LOG, corners=plots.CORNERS):
+    (top / "netlists").mkdir(parents=True, exist_ok=True)
+    (top / "netlists" / "core.spice").write_text("")
+    for corner in corners:
+        run = top / "spec" / "model" / corner
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "command.log").write_text(text)
 
-def test_model_file_is_read_by_column(tmp_path):
-    path = tmp_path / "model.txt"
-    path.write_text(MODEL)
-    table, text = plots.read_model(path)
-    assert list(table["level_v"]) == [0.5, 2.5, 1.5]
-    assert list(table["model_mv"]) == [0.40, -1.60, 0.20]
-    assert list(table["transistor_mv"]) == [0.10, -1.20, 0.30]
-    assert text == "model and transistors at tt, extracted core"
+
+# MODEL BENCH
+
+def test_model_levels_are_read_in_order(tmp_path):
+    model_run(tmp_path)
+    table, _ = plots.read_model(tmp_path, "tt")
+    assert list(table["level_v"]) == [0.5, 1.5, 2.5]
+    assert list(table["model_mv"]) == [0.40, 0.20, -1.60]
+    assert list(table["transistor_mv"]) == [0.10, 0.30, -1.20]
 
 
 def test_model_plot_is_written(tmp_path):
-    path = tmp_path / "model.txt"
-    path.write_text(MODEL)
-    assert plots.main(["--model", str(path), "--out", str(tmp_path)]) == 0
+    model_run(tmp_path)
+    for corner in plots.CORNERS:
+        (tmp_path / f"linearity_{corner}.txt").write_text(LINEARITY)
+    assert plots.main(["--model", str(tmp_path), "--linearity", str(tmp_path), "--out", str(tmp_path)]) == 0
     assert (tmp_path / "model.png").stat().st_size > 1000
 
 
 @pytest.mark.parametrize("text", [
     "",
-    MODEL.replace("model_mv transistor_mv", "transistor_mv model_mv"),
-    MODEL.replace("2.5 -1.60 -1.20", "2.5 -1.60"),
-    MODEL.replace("0.20 0.30", "0.20 nan"),
-    MODEL.replace("1.5 0.20", "1.5 x0.20"),
-    MODEL.replace("# model and transistors at tt, extracted core\n", ""),
+    MODEL_LOG.replace("transistor_0p50_mv = 0.10\n", "").replace("transistor_2p50_mv = -1.20\n", ""),
+    MODEL_LOG.replace("= 0.10", "= x0.10").replace("= -1.20", "= nan"),
 ])
-def test_bad_model_file_fails(tmp_path, text, capsys):
-    path = tmp_path / "model.txt"
-    path.write_text(text)
-    assert plots.main(["--model", str(path), "--out", str(tmp_path)]) == 1
+def test_bad_model_log_fails(tmp_path, text, capsys):
+    model_run(tmp_path, text)
+    assert plots.main(["--model", str(tmp_path), "--out", str(tmp_path)]) == 1
     assert not (tmp_path / "model.png").exists()
 
 
-def test_missing_model_file_fails(tmp_path, capsys):
-    assert plots.main(["--model", str(tmp_path / "none.txt"), "--out", str(tmp_path)]) == 1
+def test_missing_model_run_fails(tmp_path, capsys):
+    model_run(tmp_path, corners=("tt", "ss_cold"))
+    assert plots.main(["--model", str(tmp_path), "--out", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("text", ["", LINEARITY.replace("panel_code", "code"), LINEARITY.replace(" 0 0\n", " 0\n", 3)])
+def test_bad_linearity_record_fails(tmp_path, text, capsys):
+    model_run(tmp_path)
+    for corner in plots.CORNERS:
+        (tmp_path / f"linearity_{corner}.txt").write_text(text)
+    assert plots.main(["--model", str(tmp_path), "--linearity", str(tmp_path), "--out", str(tmp_path)]) == 1
+
+
+def test_panel_code_of_a_level():
+    assert plots.panel_code([0.5, 1.5, 2.5]) == pytest.approx([0, 127.5, 255])
 
 
 # TRIAL CODES
