@@ -45,7 +45,7 @@ flow:
 RUNS := build/signoff
 
 plots:
-	$(MAKE) linearity MODEL_RUN=$(RUNS)/column
+	$(MAKE) linearity calibration MODEL_RUN=$(RUNS)/column
 	python3 doc/plots.py --channel $(RUNS)/column --corners $(RUNS)/column --model $(RUNS)/column \
 		--linearity build/records --out doc
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core_layout.png
@@ -54,21 +54,14 @@ datasheet: plots
 	python3 doc/datasheet.py $(RUNS)
 
 # RECORDS FROM THE MODEL
-# One run of the model bench at the three corners gives the parameters of both records. A failed run
-# still leaves the records, which then say which corner failed. MODEL_RUN=build/signoff/column takes
-# the parameters of the last whole run instead of a run of its own.
-MODEL_RUN ?= build/records/model
+# Both records take the model bench's parameters, and the mismatch of the offset and threshold rows,
+# from the whole column run of the last `make check`. A failed corner is recorded as such.
+MODEL_RUN ?= build/signoff/column
 
-build/records/model/spec/values.csv: model/*.py benches/*.spice benches/slots.py cells/*.spice build/trim_sar.so build/layout/core.gds
-	mkdir -p build/records
-	signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/records/model \
-		> build/records/model.log 2>&1 || echo "model bench failed, see build/records/model.log"
-	touch $@
-
-linearity: $(MODEL_RUN)/spec/values.csv
+linearity:
 	python3 model/records.py linearity $(MODEL_RUN)
 
-calibration: $(MODEL_RUN)/spec/values.csv
+calibration:
 	python3 model/records.py calibration $(MODEL_RUN)
 
 # pytest exits 5 when it collects nothing, which is reported and not taken as a pass of any test

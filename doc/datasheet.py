@@ -8,8 +8,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BEGIN = ".. BEGIN FIGURES"
-END = ".. END FIGURES"
+BEGIN = ".. BEGIN GENERATED"
+END = ".. END GENERATED"
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
 # SOURCES
@@ -31,18 +31,36 @@ FURTHER = {
     "sweep": ("error_0p50_mv", "error_0p75_mv", "error_1p00_mv", "error_1p25_mv", "error_1p50_mv",
               "error_1p75_mv", "error_2p00_mv", "error_2p25_mv", "error_2p50_mv", "code"),
     "loop": ("gain_db", "ugb_mhz"),
-    "supply_step": ("error_mv", "vdd_within_mv_per_v", "vdd_next_mv_per_v", "vddl_within_mv_per_v",
-                    "vddl_next_mv_per_v", "vdd_current_ua", "vddl_current_ua"),
-    "load": ("settle_fall_1k_2p5_us", "settle_rise_1k_2p5_us", "settle_fall_2k_5p_us", "settle_rise_2k_5p_us",
-             "settle_fall_2k_10p_us", "settle_rise_2k_10p_us", "settle_fall_900_12p_us",
-             "settle_rise_900_12p_us", "error_fall_1k_2p5_mv", "error_rise_1k_2p5_mv", "error_fall_2k_5p_mv",
-             "error_rise_2k_5p_mv", "error_fall_2k_10p_mv", "error_rise_2k_10p_mv", "error_fall_900_12p_mv",
-             "error_rise_900_12p_mv"),
-    "model": (),
-    "flow": ("setup_slack_ns", "hold_slack_ns", "violations"),
     "logic": ("cases", "failures"),
     "reset": ("unknown_outputs",),
+    "flow": ("setup_slack_ns", "hold_slack_ns", "violations"),
 }
+LOADS = {"1k_2p5": "1 kOhm, 2.5 pF", "2k_5p": "2 kOhm, 5 pF", "2k_10p": "2 kOhm, 10 pF", "900_12p": "900 Ohm, 12 pF"}
+MODEL_TERMS = (
+    ("error_mv", "worst model against transistors over the nine levels (mV)"),
+    ("code", "transistors' final code"),
+    ("model_code", "model's own final code"),
+    ("saz_mv", "SAZ as it opens (mV)"),
+    ("sampling_settle_mv", "sampling left unsettled when SAZ opens (mV)"),
+    ("input_1p50_mv", "s against in as SAZ opens, 1.5 V (mV)"),
+    ("gain_0p50_mv", "finite loop gain, 0.5 V (mV)"),
+    ("gain_1p50_mv", "finite loop gain, 1.5 V (mV)"),
+    ("gain_2p50_mv", "finite loop gain, 2.5 V (mV)"),
+    ("opening_0p50_mv", "SOUT and SFB as they open, 0.5 V (mV)"),
+    ("opening_1p50_mv", "SOUT and SFB as they open, 1.5 V (mV)"),
+    ("opening_2p50_mv", "SOUT and SFB as they open, 2.5 V (mV)"),
+    ("step_mv", "mean trim step (mV)"),
+    ("step_drawn_mv", "trim step of the drawn units alone, CU vddl / CS (mV)"),
+    ("half_step_mv", "half step (mV)"),
+    ("beta", "beta, CS over the capacitance of g"),
+    ("threshold_mv", "comparator threshold after a cold start (mV)"),
+    ("buffer_ktc_uv_estimate", "sampled noise of the buffer, estimate (uV rms)"),
+    ("comparator_ktc_uv_estimate", "sampled noise of the comparator, estimate (uV rms)"),
+    ("spread_offset_sigma_mv", "offset sigma after trim, 1000 drawn channels, capacitor mismatch and noise only (mV)"),
+    ("spread_residual_worst_steps", "worst residual of the same channels (steps)"),
+    ("spread_over_one_step", "share of the same channels over one step"),
+)
+ERROR_LIMIT_MV = 5.0
 
 
 class DatasheetError(Exception):
@@ -79,7 +97,7 @@ def read_values(folder):
                 number = float(line["value"])
             except (TypeError, ValueError):
                 raise DatasheetError(f"{path} holds a value that is not a number: {line}") from None
-            corner = line["where"].split(",")[0].strip()
+            corner = re.split(r"[ ,]", line["where"].strip())[0]
             values.setdefault(line["row"], {}).setdefault(corner, []).append(number)
     return values
 
@@ -136,15 +154,16 @@ def number(value):
 
 
 def limit(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
-        text = f"{number(row['min'])} to {number(row['max'])}"
+        text = f"{row['min']:g} to {row['max']:g}{unit}"
     elif "max" in row:
-        text = f"at most {number(row['max'])}"
+        text = f"at most {row['max']:g}{unit}"
     elif "min" in row:
-        text = f"at least {number(row['min'])}"
+        text = f"at least {row['min']:g}{unit}"
     else:
-        text = "reported"
-    return text + " (stretch)" * (row.get("stretch", False) and text != "reported")
+        return "reported"
+    return text + " (stretch)" * row.get("stretch", False)
 
 
 def worst(row, numbers):
@@ -187,9 +206,8 @@ def rows_table(folder, config, pending):
             cells = [worst(row, found[corner]) if corner in found else "" for corner in corners]
             if not any(cells):
                 raise DatasheetError(f"row {row['name']} has no value in {folder}")
-        unit = row.get("unit", "")
-        about = row.get("about", row["name"])
-        lines.append([f"{row['name']} ({about})", f"{limit(row)} {unit}".strip(), *cells, source(folder, bench)])
+        about = row.get("about", "")
+        lines.append([f"{row['name']}: {about}" if about else row["name"], limit(row), *cells, source(folder, bench)])
     return table(["row", "limit", *corners, "source"], lines)
 
 
@@ -197,7 +215,7 @@ def further_table(folder, corners):
     lines = []
     for bench, names in FURTHER.items():
         if not (Path(folder) / "spec" / bench).is_dir():
-            continue
+            raise DatasheetError(f"no runs of {bench} in {folder}")
         runs = [corner for corner in corners if (Path(folder) / "spec" / bench / corner).is_dir()]
         found = {corner: bench_figures(folder, bench, corner) for corner in runs}
         shown = names or sorted({name for figures in found.values() for name in figures})
@@ -212,11 +230,70 @@ def further_table(folder, corners):
 
 # WRITING
 
-def figures_text(runs):
-    pending = pending_rows()
+def corner_figures(folder, bench, corners):
+    return {corner: bench_figures(folder, bench, corner) for corner in corners}
+
+
+def figure(found, corner, name):
+    if name not in found[corner]:
+        raise DatasheetError(f"no figure {name} at {corner}")
+    return found[corner][name]
+
+
+def load_table(folder, corners):
+    found = corner_figures(folder, "load", corners)
+    lines = []
+    for corner in corners:
+        for load, words in LOADS.items():
+            lines.append([corner, words] + [number(figure(found, corner, f"{kind}_{edge}_{load}_{unit}"))
+                                            for kind, unit in (("settle", "us"), ("error", "mv"))
+                                            for edge in ("fall", "rise")])
+    return table(["corner", "line, column", "settle fall (us)", "settle rise (us)", "error fall (mV)",
+                  "error rise (mV)"], lines)
+
+
+def supply_table(folder, corners):
+    found = corner_figures(folder, "supply_step", corners)
+    errors = read_values(folder).get("error", {})
+    power = read_values(folder).get("power", {})
+    lines = []
+    for corner in corners:
+        if corner not in errors:
+            raise DatasheetError(f"row error has no value at {corner}")
+        margin = ERROR_LIMIT_MV - max(errors[corner])
+        within = figure(found, corner, "vdd_within_mv_per_v")
+        logic_within = figure(found, corner, "vddl_within_mv_per_v")
+        lines.append([corner, number(within), number(figure(found, corner, "vdd_next_mv_per_v")),
+                      number(logic_within), number(figure(found, corner, "vddl_next_mv_per_v")),
+                      number(figure(found, corner, "vdd_current_ua")), number(figure(found, corner, "vddl_current_ua")),
+                      number(max(power[corner])) if corner in power else "",
+                      number(margin), number(margin / abs(within) * 1e3), number(margin / abs(logic_within) * 1e3)])
+    return table(["corner", "vdd within (mV/V)", "vdd next (mV/V)", "vddl within, code 16 (mV/V)",
+                  "vddl next (mV/V)", "vdd current (uA)", "vddl current (uA)", "channel power (uW)",
+                  "error margin (mV)", "vdd change allowed within a slot (mV)",
+                  "vddl change allowed within a slot, code 16 (mV)"], lines)
+
+
+def model_table(folder, corners):
+    found = corner_figures(folder, "model", corners)
+    lines = [[words, *[number(figure(found, corner, name)) for corner in corners]] for name, words in MODEL_TERMS]
+    return table(["term", *corners], lines)
+
+
+def records_text(folder):
+    text = []
+    for name in ("linearity", "calibration"):
+        path = Path(folder) / f"{name}.txt"
+        if not path.is_file():
+            raise DatasheetError(f"no record {path}; make {name} writes it")
+        text += [".. code-block:: text", ""] + ["   " + line for line in path.read_text().splitlines()] + [""]
+    return text
+
+
+def rows_text(runs, pending):
     text = []
     sections = (
-        ("column", "signoff/column.toml", "Specification and project rows"),
+        ("column", "signoff/column.toml", "Rows of the column"),
         ("core", "signoff/core.toml", "Drawn core alone"),
         ("crossed", "signoff/crossed.toml", "Crossed corners"),
     )
@@ -226,32 +303,73 @@ def figures_text(runs):
         text += [title, "~" * len(title), "",
                  f"`signoff run {config}`, finished {stamp:%Y-%m-%d %H:%M} UTC, verdict {state}.", ""]
         text += rows_table(folder, config, pending)
-    _, corners = read_config("signoff/column.toml")
-    title = "Further figures of the column run"
-    text += [title, "~" * len(title), "",
-             "Figures that the benches of the same run print beside their rows, at each corner.", ""]
-    text += further_table(Path(runs) / "column", corners)
     return text
 
 
-def rewrite(datasheet, text, runs):
+def results_markdown(runs):
+    """The locked rows of the column and the drawn core's row, as a Markdown table for the README."""
+    rows, corners = read_config("signoff/column.limits.toml")
+    core_rows, _ = read_config("signoff/core.toml")
+    column, core = Path(runs) / "column", Path(runs) / "core"
+    lines = ["| row | limit | " + " | ".join(corners) + " | source |", "|---" * (len(corners) + 3) + "|"]
+    for folder, chosen in ((column, rows), (core, core_rows)):
+        values = read_values(folder)
+        for row in chosen:
+            found = values.get(row["name"], {})
+            if not found:
+                raise DatasheetError(f"row {row['name']} has no value in {folder}")
+            cells = [worst(row, found[corner]) if corner in found else "" for corner in corners]
+            lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells)
+                         + f" | {source(folder, row['figure'].split('.')[0])} |")
+    stamps = [verdict(folder) for folder in (column, core, Path(runs) / "crossed")]
+    lines += ["", "Verdicts of the same CI run, " + f"{stamps[0][1]:%Y-%m-%d}: "
+              + ", ".join(f"{name} SIGNOFF {state}" for name, (state, _) in zip(("column", "core", "crossed"), stamps))
+              + "."]
+    return lines
+
+
+def regions(runs, records):
+    column = Path(runs) / "column"
+    _, corners = read_config("signoff/column.toml")
+    return {
+        "rows": lambda: rows_text(runs, pending_rows()),
+        "load": lambda: load_table(column, corners),
+        "supply": lambda: supply_table(column, corners),
+        "model": lambda: model_table(column, corners),
+        "records": lambda: records_text(records),
+        "further": lambda: further_table(column, corners),
+    }
+
+
+def rewrite(datasheet, makers, begin=BEGIN, end=END, close=""):
     content = Path(datasheet).read_text()
-    if content.count(BEGIN) != 1 or content.count(END) != 1:
-        raise DatasheetError(f"{datasheet} needs exactly one {BEGIN!r} and one {END!r} line")
-    head, rest = content.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    note = " (generated by doc/datasheet.py from the whole runs of make check; edit the script, not the tables)"
-    body = "\n".join(text)
-    Path(datasheet).write_text(f"{head}{BEGIN}{note}\n\n{body}\n{END}{tail}")
+    note = "(generated by doc/datasheet.py from the whole runs of make check; edit the script, not the tables)"
+    found = re.findall(rf"^{re.escape(begin)} (\w+)", content, re.M)
+    if not found:
+        raise DatasheetError(f"{datasheet} has no {begin!r} line")
+    for name in found:
+        if name not in makers:
+            raise DatasheetError(f"{datasheet} asks for a region {name} that the script does not make")
+        pattern = re.compile(rf"^{re.escape(begin)} {name}\b.*?^{re.escape(end)} {name}{re.escape(close)}$",
+                             re.M | re.S)
+        if len(pattern.findall(content)) != 1:
+            raise DatasheetError(f"{datasheet} needs exactly one {begin} {name} ... {end} {name}")
+        body = "\n".join(makers[name]())
+        content = pattern.sub(lambda _: f"{begin} {name} {note}{close}\n\n{body}\n\n{end} {name}{close}", content)
+    Path(datasheet).write_text(content)
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="Figure tables of the datasheet from a whole run.")
     parser.add_argument("runs", help="folder of the whole runs, such as build/signoff")
+    parser.add_argument("--records", default=str(ROOT / "build" / "records"), help="folder of make linearity and calibration")
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.rst"))
+    parser.add_argument("--readme", default=str(ROOT / "README.md"))
     args = parser.parse_args(arguments)
     try:
-        rewrite(args.datasheet, figures_text(args.runs), args.runs)
+        rewrite(args.datasheet, regions(args.runs, args.records))
+        rewrite(args.readme, {"results": lambda: results_markdown(args.runs)}, "<!-- BEGIN GENERATED",
+                "<!-- END GENERATED", " -->")
     except DatasheetError as error:
         print(f"datasheet: {error}")
         return 1

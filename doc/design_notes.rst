@@ -589,8 +589,10 @@ tt, ss_cold and ff_hot in the same whole run. The drawn core is 128.45 x 229.65 
 Datasheet benches
 -----------------
 
-The supply-step and load benches run the core and bias alone at code 16 with done high (extracted core,
-`signoff sim` of 2026-12-20 at the corner named). Their figures are in doc/datasheet_benches.rst.
+The supply-step and load benches run the core and bias alone at code 16 with done high, on the extracted
+core. Every whole run measures them, because stretch rows without a limit use their figures, and the
+datasheet gives those of the last run. The notes below come from `signoff sim` runs of 2026-12-20 at the
+corner named.
 
 - **Falling step from a short first slot.** In the first version of the load bench the falling full-scale
   step came in slot 2, right after the cold start. Slot 1 ends at 2.08 V instead of 2.5 V at tt, so the

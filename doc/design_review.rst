@@ -37,8 +37,9 @@ Findings of the first review
      - major
      - A half unit (two units in series) raises the output by half a step while done is low, so the held
        residual lies within half a step.
-     - residual_steps of the channel bench at every corner (row cal_residual). The logic bench's cases at
-       step boundaries wait for that bench (pending).
+     - residual_steps of the channel bench at every corner (row cal_residual). The logic bench puts
+       offsets 1% of a step either side of every code boundary, with comparator thresholds of 0, +-0.25 and
+       +-0.45 mV (row logic_bench).
    * - 3
      - The trim range scales with vddl (13.95 mV at 1.08 V), which left 1.7 steps at ss_cold with 12 mV of
        untrimmed offset.
@@ -154,10 +155,10 @@ Review of the first cut
      - The output follows vdd one to one within a slot, because the sampled Vgs of MD is referenced to
        vdd: a 0.3 V step 2 us into a slot moved the error by 314 mV.
      - major
-     - Inherent to the specified stage. The datasheet is to state the sensitivity within a slot and from
+     - Inherent to the specified stage. The datasheet states the sensitivity within a slot and from
        slot to slot, measured, and the supply quality that the error limit implies.
-     - benches/supply_step.spice, run by `make plots` and not by CI (within a slot 1065 to 1071 mV/V,
-       next slot 0.4 to 4.3 mV/V at tt, ss_cold and ff_hot, extracted core, doc/datasheet_benches.rst).
+     - benches/supply_step.spice in every whole run (stretch rows supply_vdd_within, supply_vdd_next and
+       supply_vddl_within, reported without a limit), and the datasheet's section on the supplies.
    * - 13
      - The boost holds the column 200 to 220 mV low until 1.0 us in every slot, so every slot settles at
        1.2 to 1.35 us, with little margin to the stretch settling.

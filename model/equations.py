@@ -131,11 +131,12 @@ def search(trial_error, threshold=0.0, noise=None):
 # SPREAD OVER CHANNELS
 
 def draw_channels(count, untrimmed, weights, half, threshold, buffer_noise, comparator_noise,
-                  seed, unit_sigma=MATCHING / np.sqrt(UNIT_AREA)):
+                  seed, unit_sigma=MATCHING / np.sqrt(UNIT_AREA), offset_sigma=0.0, threshold_sigma=0.0):
     """Calibrate count channels drawn from the error terms, each with its own capacitor mismatch.
 
     untrimmed is the error at code 0 with the half step off. Each decision sees the comparator's and
-    the buffer's sampled noise anew. Returns final codes and static errors after trim, in volts.
+    the buffer's sampled noise anew. offset_sigma and threshold_sigma add a static random offset of the
+    buffer and of the comparator to each channel. Returns final codes and static errors after trim, in volts.
     """
     generator = np.random.default_rng(seed)
     weights = np.asarray(weights, dtype=float)
@@ -147,6 +148,11 @@ def draw_channels(count, untrimmed, weights, half, threshold, buffer_noise, comp
         bit_error = generator.standard_normal(5) * unit_sigma / np.sqrt(units)
         channel_weights = weights * (1 + bit_error)
         offset_error = generator.standard_normal() * unit_sigma * np.sqrt(OFFSET_UNITS) * abs(unit)
+        if offset_sigma:
+            offset_error += generator.standard_normal() * offset_sigma
+        channel_threshold = threshold
+        if threshold_sigma:
+            channel_threshold += generator.standard_normal() * threshold_sigma
         channel_untrimmed = untrimmed - offset_error
 
         def trial_error(code):
@@ -156,7 +162,7 @@ def draw_channels(count, untrimmed, weights, half, threshold, buffer_noise, comp
             return (generator.standard_normal() * buffer_noise
                     - generator.standard_normal() * comparator_noise)
 
-        codes[channel] = search(trial_error, threshold, noise)
+        codes[channel] = search(trial_error, channel_threshold, noise)
         offsets[channel] = channel_untrimmed + code_bits(codes[channel]) @ channel_weights
     return codes, offsets
 

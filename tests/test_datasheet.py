@@ -18,10 +18,12 @@ def write_values(folder, lines):
 
 def test_values_grouped_by_corner(tmp_path):
     write_values(tmp_path, ["error,tt,1.41,mV,configured", "error,ff_hot,2.05,mV,configured",
-                            "residual,\"tt, seed 3\",0.77,steps,configured", "residual,\"tt, seed 4\",0.12,steps,configured"])
+                            "residual,tt sample 3,0.77,steps,configured", "residual,tt sample 4,0.12,steps,configured",
+                            "sigma,\"tt, sigma of 20 samples\",0.35,mV,configured"])
     values = datasheet.read_values(tmp_path)
     assert values["error"] == {"tt": [1.41], "ff_hot": [2.05]}
     assert values["residual"] == {"tt": [0.77, 0.12]}
+    assert values["sigma"] == {"tt": [0.35]}
 
 
 def test_values_missing_table_fails(tmp_path):
@@ -59,10 +61,11 @@ def test_worst_of_a_two_sided_row_gives_the_range():
 
 
 def test_limit_words():
-    assert datasheet.limit({"max": 5}) == "at most 5"
-    assert datasheet.limit({"min": 50}) == "at least 50"
-    assert datasheet.limit({"max": 1.5, "stretch": True}) == "at most 1.50 (stretch)"
-    assert datasheet.limit({"stretch": True}) == "reported"
+    assert datasheet.limit({"max": 5, "unit": "mV"}) == "at most 5 mV"
+    assert datasheet.limit({"min": 50, "unit": "deg"}) == "at least 50 deg"
+    assert datasheet.limit({"min": -0.25, "max": 0.25, "unit": "mV"}) == "-0.25 to 0.25 mV"
+    assert datasheet.limit({"max": 1.5, "unit": "us", "stretch": True}) == "at most 1.5 us (stretch)"
+    assert datasheet.limit({"unit": "mV", "stretch": True}) == "reported"
 
 
 # FIGURES OF A RUN
@@ -85,13 +88,35 @@ def test_rewrite_needs_markers(tmp_path):
     sheet = tmp_path / "sheet.rst"
     sheet.write_text("Title\n=====\n")
     with pytest.raises(DatasheetError):
-        datasheet.rewrite(sheet, ["table"], "runs")
+        datasheet.rewrite(sheet, {"rows": lambda: ["table"]})
 
 
-def test_rewrite_replaces_only_between_markers(tmp_path):
+def test_rewrite_of_an_unknown_region_fails(tmp_path):
     sheet = tmp_path / "sheet.rst"
-    sheet.write_text(f"Head\n{datasheet.BEGIN}\nold\n{datasheet.END}\nTail\n")
-    datasheet.rewrite(sheet, ["new"], "runs")
+    sheet.write_text(f"{datasheet.BEGIN} other\n{datasheet.END} other\n")
+    with pytest.raises(DatasheetError):
+        datasheet.rewrite(sheet, {"rows": lambda: ["table"]})
+
+
+def test_rewrite_replaces_only_inside_each_region(tmp_path):
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text(f"Head\n{datasheet.BEGIN} rows\nold\n{datasheet.END} rows\nMiddle\n"
+                     f"{datasheet.BEGIN} load\nold\n{datasheet.END} load\nTail\n")
+    datasheet.rewrite(sheet, {"rows": lambda: ["new rows"], "load": lambda: ["new load"]})
     text = sheet.read_text()
-    assert "old" not in text and "new" in text
-    assert text.startswith("Head\n") and text.endswith("Tail\n")
+    assert "old" not in text and "new rows" in text and "new load" in text
+    assert text.startswith("Head\n") and "\nMiddle\n" in text and text.endswith("Tail\n")
+    assert text.index("new rows") < text.index("Middle") < text.index("new load")
+
+
+def test_supply_margin_from_the_error_row(tmp_path):
+    write_values(tmp_path, ["error,tt,1.0,mV,configured", "power,tt,70.8,uW,configured"])
+    run = tmp_path / "spec" / "supply_step" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("vdd_within_mv_per_v = 1000\nvdd_next_mv_per_v = 2\n"
+                                 "vddl_within_mv_per_v = -16\nvddl_next_mv_per_v = -0.6\n"
+                                 "vdd_current_ua = 21.4\nvddl_current_ua = 0.11\n")
+    lines = datasheet.supply_table(tmp_path, ["tt"])
+    cells = [line[7:] for line in lines if line.startswith(("     - ", "   * - "))]
+    # margin 4 mV; 4 mV at 1000 mV/V allows 4 mV of vdd, 250 mV of vddl at 16 mV/V
+    assert cells[-11:] == ["tt", "1000", "2", "-16", "-0.60", "21.4", "0.11", "70.8", "4", "4", "250"]

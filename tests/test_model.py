@@ -123,6 +123,46 @@ def test_random_decisions_spread_codes_evenly():
     assert codes.min() == 0 and codes.max() == 31
 
 
+def test_random_offset_spreads_over_a_step_after_trim():
+    # an untrimmed spread of 3 steps leaves the trimmed channels uniform over one step, sigma 1/sqrt(12)
+    weights = [-1e-3 * units for units in equations.BIT_UNITS]
+    codes, offsets = equations.draw_channels(4000, 15.5e-3, weights, 0.5e-3, 0.0, 0.0, 0.0, seed=3,
+                                             unit_sigma=0, offset_sigma=3e-3)
+    assert np.std(offsets) == pytest.approx(1e-3 / np.sqrt(12), rel=0.05)
+    assert np.max(np.abs(offsets)) <= 0.5e-3 + 1e-12
+
+
+def test_random_threshold_moves_the_trimmed_offset():
+    # the search centres each channel on its own threshold, so the trimmed sigma grows with it
+    weights = [-1e-3 * units for units in equations.BIT_UNITS]
+    quiet = equations.draw_channels(4000, 15.5e-3, weights, 0.5e-3, 0.0, 0.0, 0.0, seed=3, unit_sigma=0,
+                                    offset_sigma=3e-3)[1]
+    noisy = equations.draw_channels(4000, 15.5e-3, weights, 0.5e-3, 0.0, 0.0, 0.0, seed=3, unit_sigma=0,
+                                    offset_sigma=3e-3, threshold_sigma=0.5e-3)[1]
+    assert np.std(noisy) ** 2 - np.std(quiet) ** 2 == pytest.approx(0.25e-6, rel=0.15)
+
+
+# RECORDS
+
+def test_mismatch_terms_from_the_run(tmp_path):
+    from model import records
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "offset_sigma_untrimmed,\"tt, sigma of 20 samples\",0.33,mV,schematic\n"
+        "threshold_sigma,\"tt, sigma of 20 samples\",0.17,mV,schematic\n")
+    assert records.mismatch(tmp_path) == pytest.approx({"offset": 0.33e-3, "threshold": 0.17e-3})
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value,unit,netlist\noffset_sigma_untrimmed,tt,0.33,mV,schematic\n"])
+def test_mismatch_terms_missing_fail(tmp_path, text):
+    from model import records
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(text)
+    with pytest.raises(KeyError):
+        records.mismatch(tmp_path)
+
+
 def test_spread_picks_the_worst_in_either_order():
     for offsets in ([0.2e-3, -1.5e-3], [-1.5e-3, 0.2e-3]):
         result = equations.spread(np.array([3, 4]), np.array(offsets), 1e-3)
