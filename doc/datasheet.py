@@ -18,7 +18,6 @@ CORE_BENCHES = {"channel", "sweep", "offset", "loop", "supply_step", "load", "co
 OTHER_SOURCES = {
     "preamp": "schematic",
     "threshold": "schematic",
-    "model": "model against the transistors",
     "logic": "RTL in Icarus",
     "reset": "RTL in Icarus",
     "flow": "routed logic, OpenROAD and OpenSTA",
@@ -178,6 +177,8 @@ def worst(row, numbers):
 
 
 def source(folder, bench):
+    if bench == "model":
+        return "model against the " + source(folder, "sweep")
     if bench in CORE_BENCHES:
         return "extracted core" if (Path(folder) / "netlists" / "core.spice").is_file() else "core schematic"
     if bench in OTHER_SOURCES:

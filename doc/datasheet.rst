@@ -215,7 +215,7 @@ The source column says what was simulated. "extracted core" is the drawn core fr
 Rows of the column
 ~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/column.toml`, finished 2026-12-20 05:09 UTC, verdict PASS.
+`signoff run signoff/column.toml`, finished 2026-12-20 05:22 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ Rows of the column
      - 0.26
      - 0.26
      - 0.30
-     - model against the transistors
+     - model against the extracted core
    * - logic_bench: self-checking bench of the calibration logic
      - at most 0 failures
      - 0
@@ -436,11 +436,17 @@ Rows of the column
      - 2.04
      - 2.79
      - extracted core
+   * - threshold_sigma: comparator threshold sigma under mismatch, second slot after a cold start, reported for the model's channel draw
+     - reported
+     - 0.17
+     -
+     -
+     - schematic
 
 Drawn core alone
 ~~~~~~~~~~~~~~~~
 
-`signoff run signoff/core.toml`, finished 2026-12-20 05:09 UTC, verdict PASS.
+`signoff run signoff/core.toml`, finished 2026-12-20 05:22 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -461,7 +467,7 @@ Drawn core alone
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-`signoff run signoff/crossed.toml`, finished 2026-12-20 05:09 UTC, verdict PASS.
+`signoff run signoff/crossed.toml`, finished 2026-12-20 05:22 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -586,6 +592,7 @@ Crossed corners
      - 3.78
      - 5.06
      - extracted core
+
 
 .. END GENERATED rows
 
@@ -718,6 +725,7 @@ and code is the final trim code.
      -
      - routed logic, OpenROAD and OpenSTA
 
+
 .. END GENERATED further
 
 Settling against load
@@ -813,6 +821,7 @@ the untrimmed offset at 1.5 V. Their spread over the loads is the part that depe
      - 5.15
      - 2.04
 
+
 .. END GENERATED load
 
 The falling step slows as the column grows, because the stage slews the column with the sink and the boost
@@ -892,6 +901,7 @@ changes divide that margin by the within-slot sensitivity. A supply change count
      - 2.76
      - 182
 
+
 .. END GENERATED supply
 
 We draw these conclusions for the chip's supplies:
@@ -899,10 +909,11 @@ We draw these conclusions for the chip's supplies:
 - vdd must stay within a few millivolts peak to peak over the 3.3 us from the opening of SAZ to the hold
   of the column (the allowed change in the table). Ripple and load steps of other circuits on vdd count in
   full, so the column buffers need a quiet, well decoupled vdd of their own.
-- A slow drift of vdd after calibration counts only through the next-slot figure, so the trim need not
-  be run again when vdd drifts within its range.
-- vddl is far less critical, because its sensitivity is set by the code. At code 31 it is about twice the
-  figure at code 16.
+- A slow drift of vdd after calibration counts only through the next-slot figure, so a drift across the
+  whole 3.0 to 3.6 V range moves the error by that figure times 0.6 V, inside the margin, and the trim
+  need not be run again.
+- vddl is far less critical, because its sensitivity is set by the code. At code 31 it would be about
+  twice the figure at code 16 (scaled from the code, not simulated).
 - The vdd and vddl changes of one slot share the same margin.
 
 The figures are taken at 1.5 V. The next-slot figures were not measured at 0.5 or 2.5 V.
@@ -915,7 +926,9 @@ Column-to-column offset is what the calibration removes. The offset bench calibr
 the sigma after trim, the sigma before trim (code 16 with the half step, slot 2), and the residual and
 calibration time of every sample. The model draws 1000 channels from its own terms (next section) at
 every corner, to give the spread that 20 samples can't show, including the sampled noise of the comparator
-and the buffer, which transient runs do not contain.
+and the buffer, which transient runs do not contain. In that record a few channels in a thousand end
+slightly more than one step off at tt and ss_cold, where the comparator's random offset and noise together
+reach half a step, while every transistor sample meets the residual row.
 
 Model of errors and noise
 -------------------------
@@ -1022,28 +1035,31 @@ and the threshold.
      - 165
      - 144
      - 190
-   * - offset sigma after trim, drawn channels (mV)
+   * - offset sigma after trim, 1000 drawn channels, capacitor mismatch and noise only (mV)
      - 0.40
      - 0.14
      - 0.65
-   * - worst residual of the drawn channels (steps)
+   * - worst residual of the same channels (steps)
      - 0.77
      - 1.14
      - 0.66
-   * - share of drawn channels over one step
+   * - share of the same channels over one step
      - 0
      - 0.001
      - 0
+
 
 .. END GENERATED model
 
 Two records are too long for CI and are made by `make linearity` and `make calibration` from the
 parameters of the same whole run (`MODEL_RUN=build/signoff/column`). The first puts all 256 panel codes
 through the model at the transistors' final code and gives the worst end-of-slot error, INL and DNL. The
-second calibrates 1000 channels drawn with seed 20261220, each with its own cap_cmim mismatch (1% over the
-square root of the area in um2) and fresh draws of both sampled-noise estimates at every decision, and
-gives the offset sigma after trim, the worst residual and the share of channels whose residual exceeds one
-step. Failures are recorded as they come.
+second calibrates 1000 channels drawn with seed 20261220. Each channel has its own cap_cmim mismatch (1%
+over the square root of the area in um2), a static random offset of the buffer and of the comparator, and
+fresh draws of both sampled-noise estimates at every decision. The two static sigmas are those of the same
+run's mismatch samples at tt (rows offset_sigma_untrimmed and threshold_sigma), taken at every corner. The
+record gives the offset sigma after trim, the worst residual and the share of channels whose residual
+exceeds one step. Failures are recorded as they come.
 
 .. BEGIN GENERATED records (generated by doc/datasheet.py from the whole runs of make check; edit the script, not the tables)
 
@@ -1057,9 +1073,11 @@ step. Failures are recorded as they come.
 .. code-block:: text
 
    calibration, model with parameters from the model bench in build/signoff/column (extracted core)
-   tt: 1000 channels, seed 20261220: offset sigma after trim 0.402 mV (mean -0.165 mV), worst residual 0.77 steps, share over one step 0.0 %, final codes {16: 146, 17: 854}; noise per slot (estimates) buffer 143 uV rms, comparator 165 uV rms
-   ss_cold: 1000 channels, seed 20261220: offset sigma after trim 0.143 mV (mean 0.133 mV), worst residual 1.14 steps, share over one step 0.1 %, final codes {15: 1, 16: 981, 17: 18}; noise per slot (estimates) buffer 127 uV rms, comparator 144 uV rms
-   ff_hot: 1000 channels, seed 20261220: offset sigma after trim 0.645 mV (mean 0.013 mV), worst residual 0.66 steps, share over one step 0.0 %, final codes {18: 475, 19: 525}; noise per slot (estimates) buffer 163 uV rms, comparator 190 uV rms
+   random terms from the tt mismatch samples of the same run: untrimmed offset 0.331 mV, comparator threshold 0.166 mV sigma, taken at every corner
+   tt: 1000 channels, seed 20261220: offset sigma after trim 0.423 mV (mean -0.033 mV), worst residual 1.06 steps, share over one step 0.2 %, final codes {16: 252, 17: 740, 18: 8}; noise per decision (estimates) buffer 143 uV rms, comparator 165 uV rms
+   ss_cold: 1000 channels, seed 20261220: offset sigma after trim 0.369 mV (mean 0.060 mV), worst residual 1.06 steps, share over one step 0.5 %, final codes {15: 56, 16: 781, 17: 162, 18: 1}; noise per decision (estimates) buffer 127 uV rms, comparator 144 uV rms
+   ff_hot: 1000 channels, seed 20261220: offset sigma after trim 0.539 mV (mean 0.032 mV), worst residual 0.90 steps, share over one step 0.0 %, final codes {18: 475, 19: 523, 20: 2}; noise per decision (estimates) buffer 163 uV rms, comparator 190 uV rms
+
 
 .. END GENERATED records
 

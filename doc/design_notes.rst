@@ -637,8 +637,8 @@ as schematics:
 
 The transistor sweep runs in the same bench. The model is evaluated at the transistors' final code and
 also predicts its own code from its untrimmed error, the half step and the threshold. The figures below
-come from `make linearity` and `make calibration` (the model bench at the three corners, then the model
-alone, 2026-12-20, extracted core).
+come from the whole run of 2026-12-20 (CI on a clean clone, extracted core) and from `make linearity` and
+`make calibration` on that run.
 
 .. list-table::
    :header-rows: 1
@@ -688,21 +688,31 @@ alone, 2026-12-20, extracted core).
      - 144
      - 190
    * - offset sigma after trim over 1000 channels (mV)
-     - 0.40
-     - 0.14
-     - 0.65
+     - 0.42
+     - 0.37
+     - 0.54
    * - worst residual, share above one step
-     - 0.77 step, 0
-     - 1.14 steps, 0.1 %
-     - 0.66 step, 0
+     - 1.06 steps, 0.2 %
+     - 1.06 steps, 0.5 %
+     - 0.90 step, 0
 
 The linearity record puts the 256 panel codes at the transistors' final code through the model, which
 interpolates its terms linearly between the nine levels. The worst error is 1.67, 1.20 and 2.25 mV at tt,
-ss_cold and ff_hot, the INL 0.03 to 0.06 LSB and the DNL below 0.002 LSB. The channel draw includes the
-cap_cmim mismatch of every trim unit and of the offset capacitor and a fresh draw of both noise estimates at
-each decision, but no transistor mismatch, so its offset sigma is set by the trim step and the noise. The
-transistor offset bench remains the figure for the row offset_sigma.
+ss_cold and ff_hot, the INL 0.03 to 0.06 LSB and the DNL below 0.002 LSB. The calibration record draws
+1000 channels, each with the cap_cmim mismatch of every trim unit and of the offset capacitor, a static
+random offset of the buffer and of the comparator, and a fresh draw of both noise estimates at each
+decision. The two static terms are the sigmas of the same whole run's tt samples (rows
+offset_sigma_untrimmed, 0.33 mV, and threshold_sigma, 0.17 mV), taken at every corner. The untrimmed
+sigma of the transistors already holds the offset capacitor's mismatch, so that part is counted twice,
+which is small against the rest.
 
+- **Channel draw without transistor mismatch.** The first record drew only the capacitor mismatch and
+  the noise, so nearly every channel ended on the same code and the offset sigma after trim came out at
+  0.14 mV at ss_cold, set by the noise alone. The comparator's random offset, the largest part of its
+  residual, was missing. The record now takes both static sigmas from the whole run, and the stretch row
+  threshold_sigma runs the threshold bench on 20 mismatch samples in every whole run for it. The model
+  bench's own draw in CI (figures spread_*) still has no transistor mismatch, because a bench reads no
+  other bench's results.
 - **Sampling not settled when SAZ opens.** The first model took g's sampled level from an operating point
   of the sampling phase and SAZ's charge from g's jump across its opening. At 0.44 us g is still rising
   after the boost (3.6 mV in the last 90 ns at tt), and the level that g holds differs from the operating

@@ -83,7 +83,7 @@ Findings of the first review
      - The model bench (row model) runs its block simulations and the transistor sweep at each corner,
        reads trim[4:0] at the end of the sweep, evaluates the model at that code and prints the model's
        own code beside it (17, 16 and 19 at tt, ss_cold and ff_hot for both, model within 0.26, 0.26
-       and 0.30 mV of the transistors, `signoff sim` of 2026-12-20, extracted core).
+       and 0.30 mV of the transistors, whole run of 2026-12-20, extracted core).
 
 Cases of the second reading of the plan
 ---------------------------------------
@@ -201,11 +201,12 @@ Review of the calibration timing change
        ff_hot), which transient runs cannot show.
      - minor
      - Carried by the model as an estimate, with the spread of the residual over many channels.
-       The transient mismatch runs give the comparator a random offset of 0.17 mV sigma at tt (threshold
-       bench, 20 samples, development run), so with the noise estimate 3 sigma is about 0.7 mV, above
-       the 0.45 mV that the error budget gives the comparator.
+       Under mismatch the comparator also has a random offset of 0.17 mV sigma at tt (row
+       threshold_sigma), so with the noise estimate 3 sigma is about 0.7 mV, above the 0.45 mV that the
+       error budget gives the comparator. Not fixed.
      - The model bench estimates the noise that each input gate keeps against its plate from .noise,
-       165, 144 and 190 uV rms at tt, ss_cold and ff_hot (estimate), and draws it at every decision of
-       its 1000 channels (`make calibration`). It leaves no residual above one step at tt and ff_hot and
-       0.1 % of the channels above it at ss_cold, worst 1.14 steps. The model carries no transistor
-       mismatch, so the comparator's random offset is not in that draw.
+       165, 144 and 190 uV rms at tt, ss_cold and ff_hot (estimate). `make calibration` on the whole run
+       of 2026-12-20 draws 1000 channels with that noise at every decision and the run's random offsets
+       of comparator and buffer. It leaves 0.2 % of the channels above one step at tt, 0.5 % at ss_cold
+       and none at ff_hot, worst 1.06 steps. The transistor rows, which are noiseless, are met at every
+       corner and on every mismatch sample.
