@@ -215,7 +215,7 @@ The source column says what was simulated. "extracted core" is the drawn core fr
 Rows of the column
 ~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/column.toml`, finished 2026-12-20 05:22 UTC, verdict PASS.
+`signoff run signoff/column.toml`, finished 2026-12-20 05:28 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -446,7 +446,7 @@ Rows of the column
 Drawn core alone
 ~~~~~~~~~~~~~~~~
 
-`signoff run signoff/core.toml`, finished 2026-12-20 05:22 UTC, verdict PASS.
+`signoff run signoff/core.toml`, finished 2026-12-20 05:29 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -467,7 +467,7 @@ Drawn core alone
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-`signoff run signoff/crossed.toml`, finished 2026-12-20 05:22 UTC, verdict PASS.
+`signoff run signoff/crossed.toml`, finished 2026-12-20 05:29 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1

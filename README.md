@@ -92,9 +92,9 @@ While designing, one bench at one corner is `signoff sim signoff/column.toml BEN
 ## Simulation time
 
 The last CI run of 2026-12-20 on a clean clone (set-up, build, layout, tests and the three whole runs) took
-6.8 minutes on 8 cores, against the 30-minute aim. A 4 us slot of the whole channel with the extracted core
-took 5 to 7 seconds in it (the channel bench, 16 slots in 83 s at tt; an offset sample, 8 slots in 52 s),
-and the model bench 127 s at tt. Earlier CI runs of the same day, before the model, logic and datasheet benches, took 14.4 to 16.5
+6.9 minutes on 8 cores, against the 30-minute aim. A 4 us slot of the whole channel with the extracted core
+took 5 to 7 seconds in it (the channel bench, 16 slots in 84 s at tt; an offset sample, 8 slots in 52 s),
+and the model bench 131 s at tt. Earlier CI runs of the same day, before the model, logic and datasheet benches, took 14.4 to 16.5
 minutes on as many cores with 16 to 21 seconds a slot, so the time depends on the host's speed at the time. The model bench takes about two minutes a corner, and the flow about
 one minute on two cores.
 
