@@ -172,6 +172,9 @@ clk edge that takes it, and trim and done 0.3 us after their edge, so that they 
 Synthesis gives 44 cells with 12 flip-flops, placed at 25% utilisation. A run takes about a minute on two
 cores.
 
+The figures below come from the whole run of 2026-12-20 (CI on a clean clone). The logic rows are the
+RTL in Icarus, and the flow rows the routed netlist with its extracted parasitics.
+
 .. list-table::
    :header-rows: 1
 
