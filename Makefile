@@ -15,13 +15,16 @@ build/trim_sar.so: $(RTL)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/core.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-build/layout/core.gds: layout/core.tcl
+layout: $(LAYOUTS)
+
+# Each script draws one block and prints its size as "BLOCK: W x H um"
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
-		|| { tail -20 build/layout/magic.log; exit 1; }
-	grep "^core:" build/layout/magic.log
+	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	grep "^$*:" build/layout/$*.log
 	test -f $@
 
 # Python packages pinned for the measurement code and its tests

@@ -84,7 +84,7 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 | `make setup check` | the same set-up, then the layout, the pytest tests, `signoff run` on each configuration in signoff/ (column, core, crossed), and the pending list; fails on SIGNOFF FAIL or ERROR. CI (.ci/run) calls it |
 | `make datasheet` | after `make check`: the model's records, the plots and the datasheet's tables, from that run |
 | `make linearity`, `make calibration` | the model's records of all 256 codes and of 1000 drawn channels, from the last whole run, in build/records |
-| `make layout` | draws the core with layout/core.tcl in Magic and writes build/layout/core.gds |
+| `make layout` | draws every block that has a script in layout/ in Magic and writes build/layout/BLOCK.gds |
 | `make logic`, `make flow` | the logic bench and reset test in Icarus, and the OpenROAD flow of trim_sar |
 
 While designing, one bench at one corner is `signoff sim signoff/column.toml BENCH --corner tt`.
