@@ -15,6 +15,7 @@ build/trim_sar.so: $(RTL)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+BLOCKS := core cmp_preamp cmp_latch bias
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 layout: $(LAYOUTS)
@@ -51,7 +52,7 @@ plots:
 	$(MAKE) linearity calibration MODEL_RUN=$(RUNS)/column
 	python3 doc/plots.py --channel $(RUNS)/column --corners $(RUNS)/column --model $(RUNS)/column \
 		--linearity build/records --out doc
-	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core_layout.png
+	python3 doc/plot_layout.py doc/layout.png $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 
 datasheet: plots
 	python3 doc/datasheet.py $(RUNS)

@@ -20,7 +20,7 @@ OFFSET_SLOT = 8
 
 SIGNALS = {
     "channel": ("column", "in_source", "vdd", "vddl", "supply_current", "logic_current", "ph_az", "done",
-                "g", "outp", "outn", "trim0", "trim1", "trim2", "trim3", "trim4"),
+                "g", "outp", "outn", "gate_a", "gate_b", "trim0", "trim1", "trim2", "trim3", "trim4"),
     "sweep": ("column", "in_source", "vddl", "done", "trim0", "trim1", "trim2", "trim3", "trim4"),
     "offset": ("column", "in_source", "vddl", "done", "trim0", "trim1", "trim2", "trim3", "trim4"),
 }
@@ -175,6 +175,12 @@ def cmp_peak_v(wave):
     return float(max(wave["outp"].max(), wave["outn"].max()))
 
 
+def gate_low_v(wave):
+    """Lowest preamp input gate from the rise of done on, when the plates have left in."""
+    after = wave["time"] >= done_rise(wave)
+    return float(min(wave["gate_a"][after].min(), wave["gate_b"][after].min()))
+
+
 def untrimmed_mv(wave):
     return slot_error(wave, 2) * 1e3
 
@@ -211,6 +217,7 @@ def channel(wave):
         "g_low_v": g_low_v(wave),
         "g_shortfall_mv": g_shortfall_mv(wave),
         "cmp_peak_v": cmp_peak_v(wave),
+        "gate_low_v": gate_low_v(wave),
         "untrimmed_mv": untrimmed_mv(wave),
         "step_mv": step_mv(wave),
         "code": final_code(wave),

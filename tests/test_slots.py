@@ -33,6 +33,8 @@ def make_wave(count=16, errors=None, done_at=24.2e-6, step=1e-9):
         "g": np.full_like(time, 2.7),
         "outp": np.full_like(time, 0.5),
         "outn": np.full_like(time, 0.5),
+        "gate_a": np.full_like(time, 0.8),
+        "gate_b": np.full_like(time, 0.8),
     }
     for bit in range(5):
         wave[f"trim{bit}"] = np.zeros_like(time)
@@ -248,6 +250,27 @@ def test_cmp_peak_in_both_orders():
 
 
 # OFFSET
+
+def test_gate_low_from_the_rise_of_done():
+    wave = make_wave(done_at=24.2e-6)
+    wave["gate_a"][wave["time"] < 24.1e-6] = -1.0
+    wave["gate_a"][(wave["time"] > 40e-6) & (wave["time"] < 40.1e-6)] = -0.12
+    assert slots.gate_low_v(wave) == pytest.approx(-0.12)
+
+
+@pytest.mark.parametrize("first, second", [("gate_a", "gate_b"), ("gate_b", "gate_a")])
+def test_gate_low_in_both_orders(first, second):
+    wave = make_wave()
+    wave[first][wave["time"] > 44e-6] = -0.25
+    wave[second][wave["time"] > 50e-6] = -0.05
+    assert slots.gate_low_v(wave) == pytest.approx(-0.25)
+
+
+def test_gate_low_needs_done():
+    wave = make_wave(done_at=1.0)
+    with pytest.raises(MeasurementError):
+        slots.gate_low_v(wave)
+
 
 def test_offset_keeps_its_sign():
     wave = make_wave(count=8, errors={7: 2e-3, 8: -0.4e-3})
