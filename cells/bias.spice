@@ -12,7 +12,7 @@ XMpdiode pdiode pdiode vdd vdd sg13_hv_pmos w=2u l=2u            $ 2 uA
 
 * CASCODE GATE VCP
 XRcp vdd pdrop vss rhigh w=0.5u l=62u                            $ 200 kOhm, 0.2 V at 1 uA
-XMcp vcp vcp pdrop vdd sg13_hv_pmos w=24u l=1u                   $ MC at a tenth of its width and current
+XMcp vcp vcp pdrop vdd sg13_hv_pmos w=24u l=1u ng=2              $ MC at a tenth of its width and current, two fingers as drawn
 XMcpsink vcp vbn vss vss sg13_hv_nmos w=5u l=1u                  $ half unit narrowed for its 2 V drain
 
 * CASCODE GATE VCN
@@ -37,11 +37,4 @@ XMlsn enable_n en vss vss sg13_hv_nmos w=2u l=0.45u              $ 1.08 V gate s
 XMlsp enable_n vcp vdd vdd sg13_hv_pmos w=0.5u l=2u              $ fraction of a uA, small gate on vcp
 XMinvp enable_p enable_n vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMinvn enable_p enable_n vss vss sg13_hv_nmos w=1u l=0.45u
-
-* WIRE LOADS (estimates)
-Cw_vbn vbn vss 10f
-Cw_vbnb vbnb vss 10f
-Cw_vcn vcn vss 10f
-Cw_vcp vcp vss 10f
-Cw_vbp vbp vss 10f
 .ends bias
