@@ -1,8 +1,9 @@
 # DEVICE SIZES (from cells/bias.spice, width and length in um)
-# A device is {width length fingers}. The vbn units keep the single 12 um finger of the core's MN and
-# MNB units, and the PMOS diodes the single 2 um finger of the preamp's tail units. A narrower finger
-# carries more current at the same gate voltage (57% more at 2 uA for 1 um fingers against one
-# 12 um finger), so the mirrors between blocks would no longer hold.
+# A device is {width length fingers}. The reference and the vbp sink keep the single 12 um finger of
+# the core's MN and MNB units, and the PMOS diodes the single 2 um finger of the preamp's tail units.
+# A narrower finger carries more current at the same gate voltage (57% more at 2 uA for 1 um fingers
+# against one 12 um finger), so splitting every unit into equal narrow fingers would break the
+# mirrors between blocks. The sinks narrowed for their high drains keep one finger each.
 array set size {
     ref         {12 1 1}
     vbp_sink    {12 1 1}
@@ -186,7 +187,7 @@ foreach row $row_order {
 set transistor_top $level
 
 # VBN MIRROR ROW
-# The reference stands between the vbp and vcn sinks, the half unit for vcp at the end, and a
+# The reference stands between the pdiode and vbp sinks, the half unit for vcp at the end, and a
 # shorted unit closes each end.
 mos mirror_n dummy_na hv_nmos sink_dummy vss vss vss
 mos mirror_n XMpsink hv_nmos psink pdiode vbn vss
