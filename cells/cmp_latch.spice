@@ -42,14 +42,4 @@ XMr4 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMop dec qb vddl vddl sg13_lv_pmos w=2u l=0.13u
 XMon dec qb vss vss sg13_lv_nmos w=1u l=0.13u
 
-* WIRE LOADS (estimates)
-Cw_lo1 lo1 vss 3f
-Cw_lo2 lo2 vss 3f
-Cw_x1 x1 vss 2f
-Cw_x2 x2 vss 2f
-Cw_set set vss 2f
-Cw_reset reset vss 2f
-Cw_q q vss 2f
-Cw_qb qb vss 2f
-Cw_dec dec vss 10f
 .ends cmp_latch
