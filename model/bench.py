@@ -101,15 +101,16 @@ def threshold(env):
 
 
 def noise(env, beta):
-    """kT/C estimates from .noise: g as SAZ opens, and the preamp's input gates as auto-zero ends."""
+    """Estimates from .noise: the kT/C that g keeps as SAZ opens, and the comparator's noise referred to
+    its input (the kT/C of its input gates as auto-zero opens and the preamp's own noise at the strobe)."""
     buffer = spice.write_deck(env["folder"], "buffer_noise", "coulee-column core, noise held on g",
                               decks.buffer_noise(env["vdd"], env["vddl"], beta), env)
     comparator = spice.write_deck(env["folder"], "comparator_noise",
-                                  "coulee-column preamp, noise on the input gates in auto-zero",
+                                  "coulee-column preamp, noise held on the input gates and at the strobe",
                                   decks.comparator_noise(env["vdd"], env["vddl"]), env)
     held = spice.echoed(spice.run(buffer), ["buffer_noise_v"])["buffer_noise_v"]
-    inputs = spice.echoed(spice.run(comparator), ["comparator_noise_v"])["comparator_noise_v"]
-    return held, inputs
+    inputs = spice.echoed(spice.run(comparator), ["comparator_held_v", "comparator_noise_v"])
+    return held, inputs["comparator_held_v"], inputs["comparator_noise_v"]
 
 
 def transistor_sweep(env):
@@ -168,7 +169,7 @@ def parameters(env, pairs, area_density):
     reference = terms[f"level_{label(CALIBRATION_LEVEL)}"]
     weights = [-(terms[f"bit{bit}"]["coupling"] - terms["zero"]["coupling"]) / sampling for bit in range(5)]
     half = -(terms["half"]["coupling"] - terms["zero"]["coupling"]) / sampling
-    buffer_noise, comparator_noise = noise(env, sampling / total)
+    buffer_noise, comparator_gates, comparator_noise = noise(env, sampling / total)
     unit = equations.cmim(1.15, 1.15, area_density)
     return {
         "corner": env["name"],
@@ -186,6 +187,7 @@ def parameters(env, pairs, area_density):
         "step_drawn": equations.trim_step(unit, sampling, env["vddl"]),
         "threshold": threshold(env),
         "buffer_noise_estimate": buffer_noise,
+        "comparator_gate_noise_estimate": comparator_gates,
         "comparator_noise_estimate": comparator_noise,
     }
 
@@ -240,7 +242,8 @@ def main():
             figures[f"{name}_{label(level)}_mv"] = value * 1e3
     figures |= {
         "buffer_ktc_uv_estimate": p["buffer_noise_estimate"] * 1e6,
-        "comparator_ktc_uv_estimate": p["comparator_noise_estimate"] * 1e6,
+        "comparator_ktc_uv_estimate": p["comparator_gate_noise_estimate"] * 1e6,
+        "comparator_noise_uv_estimate": p["comparator_noise_estimate"] * 1e6,
         "spread_offset_sigma_mv": spread["offset_sigma"] * 1e3,
         "spread_residual_worst_steps": spread["residual_worst_steps"],
         "spread_over_one_step": spread["residual_over_one_step"],
