@@ -83,44 +83,24 @@ XMdb gb az_off gb vss sg13_hv_nmos w=0.5u l=0.45u
 XMt1 tail1 vbp vdd vdd sg13_hv_pmos w=2u l=2u m=16       $ sixteen mirror units, 32 uA
 XM1 fn ga tail1 tail1 sg13_hv_pmos w=96u l=0.5u ng=12   $ gm/Id near 15, 48 um2 for flicker noise
 XM2 fp gb tail1 tail1 sg13_hv_pmos w=96u l=0.5u ng=12
-XMf1 fn fn vss vss sg13_hv_nmos w=6u l=3u                $ wide enough to leave M1 twice its saturation voltage at ff_hot
-XMf2 fp fp vss vss sg13_hv_nmos w=6u l=3u
+XMf1 fn fn vss vss sg13_hv_nmos w=6u l=3u ng=2           $ wide enough to leave M1 twice its saturation voltage at ff_hot
+XMf2 fp fp vss vss sg13_hv_nmos w=6u l=3u ng=2
 
 * SECOND STAGE
 * Diode loads hold each output one Vgs above vss at any tail current. The cross pair is 0.92 of the
 * diode and raises the differential gain to about 30 without reaching a latch.
 XMt2 tail2 vbp vdd vdd sg13_hv_pmos w=2u l=2u m=4        $ four mirror units, 8 uA
 XCbp vdd vbp cap_cmim w=10u l=10u                       $ 150 fF, holds the tail currents when an overload swings the tail nodes
-XM3 outp fn tail2 tail2 sg13_hv_pmos w=16u l=1u         $ 16 um2 for flicker noise, which the first stage divides by only 3
-XM4 outn fp tail2 tail2 sg13_hv_pmos w=16u l=1u
-XMd1 outn outn vss vss sg13_hv_nmos w=3u l=3u            $ output pole near 2.8 MHz with the latch gates, smaller adds noise
-XMd2 outp outp vss vss sg13_hv_nmos w=3u l=3u
-XMx1 outn outp vss vss sg13_hv_nmos w=2.76u l=3u         $ k = 0.92
-XMx2 outp outn vss vss sg13_hv_nmos w=2.76u l=3u
+XM3 outp fn tail2 tail2 sg13_hv_pmos w=16u l=1u ng=2     $ 16 um2 for flicker noise, which the first stage divides by only 3
+XM4 outn fp tail2 tail2 sg13_hv_pmos w=16u l=1u ng=2
+XMd1 outn outn vss vss sg13_hv_nmos w=3u l=3u ng=2       $ output pole near 2.8 MHz with the latch gates, smaller adds noise
+XMd2 outp outp vss vss sg13_hv_nmos w=3u l=3u ng=2
+XMx1 outn outp vss vss sg13_hv_nmos w=2.76u l=3u ng=2    $ k = 0.92
+XMx2 outp outn vss vss sg13_hv_nmos w=2.76u l=3u ng=2
 
 * CLAMPS WHILE HOLD IS HIGH
 XMclp outp hold vss vss sg13_hv_nmos w=1u l=0.45u
 XMcln outn hold vss vss sg13_hv_nmos w=1u l=0.45u
 XMcfp fp hold vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMcfn fn hold vss vss sg13_hv_nmos w=0.5u l=0.45u
-
-* WIRE LOADS (estimates)
-Cw_ga ga vss 20f
-Cw_gb gb vss 20f
-Cw_pa pa vss 20f
-Cw_pb pb vss 20f
-Cw_sel_on sel_on vss 3f
-Cw_sel_off sel_off vss 3f
-Cw_a_on a_on vss 3f
-Cw_a_off a_off vss 3f
-Cw_hold hold vss 5f
-Cw_hold_b hold_b vss 5f
-Cw_az_on az_on vss 5f
-Cw_az_off az_off vss 3f
-Cw_tail1 tail1 vss 10f
-Cw_tail2 tail2 vss 5f
-Cw_fn fn vss 3f
-Cw_fp fp vss 3f
-Cw_outp outp vss 10f
-Cw_outn outn vss 10f
 .ends cmp_preamp
