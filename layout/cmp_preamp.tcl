@@ -6,6 +6,8 @@ array set size {
     pair_unit   {16 0.5 2}
     second_unit {8 1 1}
     tail_unit   {2 2 1}
+    tail_half   {16 2 8}
+    tail_second {8 2 4}
     first_load  {3 3 1}
     diode_unit  {1.5 3 1}
     cross_unit  {1.38 3 1}
@@ -257,8 +259,6 @@ mos plate_p XMaop hv_pmos switch_p pa sel_off out
 # TAIL MIRROR
 # The first stage's sixteen units stand either side of the second stage's four, and the auto-zero
 # ramp's unit at the end, with a shorted unit closing each end.
-set size(tail_half) {16 2 8}
-set size(tail_second) {8 2 4}
 mos tail dummy_ta hv_pmos tail_unit vdd vdd vdd
 mos tail XMt1_a hv_pmos tail_half tail1 vbp vdd
 mos tail XMt2 hv_pmos tail_second tail2 vbp vdd
