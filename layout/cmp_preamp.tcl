@@ -174,7 +174,7 @@ set row_spec {
              gate_tracks {hold - outp - - fn vss fp - - outn}
              sd_tracks {outp - - fn vss fp - - outn -}}
     switch  {tie p supply vss tallest 1
-             gate_tracks {- az_off - az_on}
+             gate_tracks {- - - az_off - az_on}
              sd_tracks {azn - ga gb - azp vss}}
     first   {tie n supply tail1 tallest 8
              gate_tracks {- ga tail1 gb -}
