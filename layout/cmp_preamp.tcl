@@ -151,7 +151,8 @@ proc mos {row name kind sizename drain gate source} {
 # the tail mirror above it, and the gain stages at the top under the input plates, so no net that
 # switches runs near ga or gb. The input pairs sit in wells of their own sources. fn and fp keep
 # three tracks from outp and outn, since a coupling between them is multiplied by the second
-# stage's gain (11 fF at one track slowed the step at the strobe from 93% to 86%).
+# stage's gain. One track apart they shared 11 fF, and the extracted preamp passed 86% of a step by
+# the strobe instead of 88%.
 set row_order {logic_n logic_p plate_n plate_p tail load switch first second}
 set row_spec {
     logic_n {tie p supply vss tallest 4
