@@ -13,11 +13,26 @@ END = ".. END GENERATED"
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
 # SOURCES
-# Benches that simulate the core take it from its extracted netlist when the run folder holds one.
-CORE_BENCHES = {"channel", "sweep", "offset", "loop", "supply_step", "load", "core_slot"}
+# A bench's source names the leaves it simulates, extracted where the run folder holds their netlists.
+CHANNEL = ("core", "cmp_preamp", "cmp_latch", "bias")
+BENCH_LEAVES = {
+    "channel": (CHANNEL, "channel"),
+    "channel_cal_low": (CHANNEL, "channel"),
+    "channel_cal_high": (CHANNEL, "channel"),
+    "sweep": (CHANNEL, "channel"),
+    "offset": (CHANNEL, "channel"),
+    "loop": (("core", "bias"), "core and bias"),
+    "supply_step": (("core", "bias"), "core and bias"),
+    "load": (("core", "bias"), "core and bias"),
+    "core_slot": (("core",), "core"),
+    "preamp": (("cmp_preamp", "cmp_latch", "bias"), "comparator and bias"),
+    "threshold": (("cmp_preamp", "cmp_latch", "bias"), "comparator and bias"),
+    "threshold_spread": (("cmp_preamp", "cmp_latch", "bias"), "comparator and bias"),
+    "preamp_alone": (("cmp_preamp",), "preamp"),
+    "latch": (("cmp_latch",), "latch"),
+    "bias": (("bias",), "bias"),
+}
 OTHER_SOURCES = {
-    "preamp": "schematic",
-    "threshold": "schematic",
     "logic": "RTL in Icarus",
     "reset": "RTL in Icarus",
     "flow": "routed logic, OpenROAD and OpenSTA",
@@ -54,7 +69,8 @@ MODEL_TERMS = (
     ("beta", "beta, CS over the capacitance of g"),
     ("threshold_mv", "comparator threshold after a cold start (mV)"),
     ("buffer_ktc_uv_estimate", "sampled noise of the buffer, estimate (uV rms)"),
-    ("comparator_ktc_uv_estimate", "sampled noise of the comparator, estimate (uV rms)"),
+    ("comparator_ktc_uv_estimate", "kT/C held on each comparator input gate, before the input divider, estimate (uV rms)"),
+    ("comparator_noise_uv_estimate", "comparator noise referred to the input, gates and preamp, estimate (uV rms)"),
     ("spread_offset_sigma_mv", "offset sigma after trim, 1000 drawn channels, capacitor mismatch and noise only (mV)"),
     ("spread_residual_worst_steps", "worst residual of the same channels (steps)"),
     ("spread_over_one_step", "share of the same channels over one step"),
@@ -179,8 +195,14 @@ def worst(row, numbers):
 def source(folder, bench):
     if bench == "model":
         return "model against the " + source(folder, "sweep")
-    if bench in CORE_BENCHES:
-        return "extracted core" if (Path(folder) / "netlists" / "core.spice").is_file() else "core schematic"
+    if bench in BENCH_LEAVES:
+        leaves, words = BENCH_LEAVES[bench]
+        drawn = [(Path(folder) / "netlists" / f"{leaf}.spice").is_file() for leaf in leaves]
+        if all(drawn):
+            return f"extracted {words}"
+        if not any(drawn):
+            return f"{words} schematic"
+        return f"{words}, extracted " + ", ".join(leaf for leaf, done in zip(leaves, drawn) if done)
     if bench in OTHER_SOURCES:
         return OTHER_SOURCES[bench]
     raise DatasheetError(f"no source is known for bench {bench}")
@@ -296,6 +318,9 @@ def rows_text(runs, pending):
     sections = (
         ("column", "signoff/column.toml", "Rows of the column"),
         ("core", "signoff/core.toml", "Drawn core alone"),
+        ("cmp_preamp", "signoff/cmp_preamp.toml", "Drawn preamp alone"),
+        ("cmp_latch", "signoff/cmp_latch.toml", "Drawn latch alone"),
+        ("bias", "signoff/bias.toml", "Drawn bias alone"),
         ("crossed", "signoff/crossed.toml", "Crossed corners"),
     )
     for name, config, title in sections:
@@ -307,25 +332,35 @@ def rows_text(runs, pending):
     return text
 
 
+# The README gives the locked rows, the project rows of the comparator, the input gate and the
+# calibration level, and the rows of each drawn block alone.
+README_ROWS = ("threshold_sigma", "comparator_noise", "input_gate_low", "cal_low_error", "cal_high_error")
+BLOCKS = ("core", "cmp_preamp", "cmp_latch", "bias")
+
+
 def results_markdown(runs):
-    """The locked rows of the column and the drawn core's row, as a Markdown table for the README."""
+    """The README's table of results, in Markdown."""
     rows, corners = read_config("signoff/column.limits.toml")
-    core_rows, _ = read_config("signoff/core.toml")
-    column, core = Path(runs) / "column", Path(runs) / "core"
+    project = [row for row in read_config("signoff/column.toml")[0] if row["name"] in README_ROWS]
+    if len(project) != len(README_ROWS):
+        raise DatasheetError("signoff/column.toml lacks a row that the README gives")
+    column = Path(runs) / "column"
+    chosen = [(column, rows + project)]
+    chosen += [(Path(runs) / block, read_config(f"signoff/{block}.toml")[0]) for block in BLOCKS]
     lines = ["| row | limit | " + " | ".join(corners) + " | source |", "|---" * (len(corners) + 3) + "|"]
-    for folder, chosen in ((column, rows), (core, core_rows)):
+    for folder, table_rows in chosen:
         values = read_values(folder)
-        for row in chosen:
+        for row in table_rows:
             found = values.get(row["name"], {})
             if not found:
                 raise DatasheetError(f"row {row['name']} has no value in {folder}")
             cells = [worst(row, found[corner]) if corner in found else "" for corner in corners]
             lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells)
                          + f" | {source(folder, row['figure'].split('.')[0])} |")
-    stamps = [verdict(folder) for folder in (column, core, Path(runs) / "crossed")]
+    names = ("column",) + BLOCKS + ("crossed",)
+    stamps = [verdict(Path(runs) / name) for name in names]
     lines += ["", "Verdicts of the same CI run, " + f"{stamps[0][1]:%Y-%m-%d}: "
-              + ", ".join(f"{name} SIGNOFF {state}" for name, (state, _) in zip(("column", "core", "crossed"), stamps))
-              + "."]
+              + ", ".join(f"{name} SIGNOFF {state}" for name, (state, _) in zip(names, stamps)) + "."]
     return lines
 
 

@@ -749,3 +749,129 @@ which is small against the rest.
   (tests/faults/offset_plate_input.patch). It moves the core alone to 37.1, 33.6 and 39.0 mV, and in the
   model bench at tt the untrimmed error moves from 19.82 to 1.55 mV and the mean step from 1.19 to 1.42 mV,
   with transistors and model both ending at code 1 (0.24 mV apart).
+
+Whole channel drawn
+-------------------
+
+The comparator was redesigned on its schematic and then drawn with the latch and the bias, so that every
+bench of the column runs on the extracted channel. Figures marked "development run" come from `signoff sim`
+runs of 2026-12-20 of the block's own bench at the corner named, on the sources before each fix. Figures
+after a fix are from the same benches on the final sources, schematic unless marked extracted.
+
+Comparator residual
+~~~~~~~~~~~~~~~~~~~
+
+- **Random offset over its budget.** The first cut's threshold sigma was 0.166 mV (20 samples at tt), and
+  that figure was clipped, because the threshold bench searched only +-0.5 mV and one sample lay at the end.
+  With the search widened to +-1.5 mV, mismatch in the latch alone gave 0.136, 0.151 and 0.181 mV at tt,
+  ss_cold and ff_hot (20, 10 and 10 samples), and mismatch in the preamp alone 0.111 mV at tt. Both shares
+  are offsets divided by the gain ahead of the latch (34), so larger input capacitors could not reach the
+  0.10 mV line. The preamp now has two stages inside one auto-zero loop. A low-gain first stage (96u/0.5u
+  pair on 32 uA, diode loads, gain about 3) sits ahead of the old stage (gain about 30), and azp and azn
+  still close the loop at the second stage's outputs, so the loop gain is 40 dB and both stages' offsets
+  and the latch's are divided by about 100. Threshold sigma is now 0.048, 0.045 and 0.057 mV (schematic,
+  20 samples at each corner).
+- **Weak first stage.** A 16u/1u first pair ran at gm/Id 9.6 and gave a stage gain of 2 (loop gain 35 dB).
+  The pair became 96u/0.5u on twice the current.
+- **Slow comparing state.** With 4u/4u second-stage loads the output time constant was 74 ns. The loads are
+  3u/3u (57 ns at tt). 2u/2u was faster (38 ns) but added about 8 uV of noise, so 5% of a step is still
+  left at the strobe, as in the first cut.
+- **First pair out of saturation.** A 48 uA first tail, or 4u/3u first loads, left M1 with 0.175 V of
+  drain-source voltage against 0.137 V of saturation voltage at ff_hot, and the 48 uA tail cut the loop
+  gain to 36 dB. The tail stays at 32 uA with 6u/3u loads (0.277 V).
+- **Noise over its line with 3 pF plates.** The input-referred noise was 88 uV at ff_hot with 3 pF plates.
+  They are now 4 pF a side, four 1 pF plates each, and the second pair is 16 um2 for its flicker noise. A
+  cross pair of 0.5 in the first stage lowered the preamp's own noise but raised the gates' kT/C, and was
+  dropped. The estimate is 67, 60 and 77 uV rms at tt, ss_cold and ff_hot (model bench, schematic).
+- **Noise of the bench counted.** The first noise deck counted the 10 kOhm input source and the column's
+  resistors (16 to 18 uV each). They are noiseless in that deck, so the figure is the comparator's own.
+- **Threshold read during auto-zero.** After a warm start the gates begin near 0 V and recover from below
+  with a time constant of about 240 ns at ss_cold, and the plates' current through the 10 kOhm source moved
+  in by 0.23 mV while the bench read out - in during auto-zero. The rows read -0.245 mV there, while the
+  level at which dec flipped was within 23 uV of zero. The bench now reads out - in just before the strobe
+  (7.880 to 7.925 us), while plate A sits on out, which is the level that the latch decides on.
+
+Input plates after calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Gates below vss after calibration.** Both plates stayed on in once done was high. A full-scale fall of
+  in then pulled the floating gates to -0.30 V at tt and -0.55 V at ff_hot (channel bench, development
+  runs), and the channel calibrated at 2.5 V ended slot 9 at 0.5 V 5.19 mV off at ff_hot, 1.4 mV more than
+  the later slots at the same level, because the gates' junctions drew on in through its source. Both
+  plates now go to vss and the auto-zero switches stay closed onto the clamped outputs while hold is high.
+  The lowest gate after done is -0.025 V worst (row input_gate_low), and the same run gives 3.72 mV.
+- **Gates dipped as the plates fell.** With plain switches to vss the plates fell faster than the auto-zero
+  path could hold the gates, which dipped to -0.22 V at done. The plates now fall through weak 0.5u/10u
+  switches (-21 mV at tt).
+- **Dummies kept switching.** The auto-zero dummies followed cmp_az after done and kicked the gates by
+  +-19 mV. They are driven from the inverse of az_on, which hold keeps still.
+- **Plate A could join in to out.** The plate's in switch now waits for its out switch to open (a
+  three-input NOR of cmp_sel, sel_on and hold).
+
+Calibration level
+~~~~~~~~~~~~~~~~~
+
+- The error after a calibration at either end of the range is the spread of the finite-gain error over the
+  level, seen from the other end. At ff_hot the channel calibrated at 2.5 V ends 3.72 mV off at 0.5 V, and
+  calibrated at 0.5 V 3.28 mV off at 2.5 V (channel_cal_high and channel_cal_low benches, extracted core,
+  bias and latch with the preamp schematic). Both are held to the error limit at every corner by their own
+  rows.
+- **g above vdd after a cold start at 0.5 V.** Calibrated at 0.5 V at ff_hot, g rose 0.205 V above vdd in
+  slot 2, just over the 0.2 V that row g_high holds for the channel calibrated at 1.5 V, because the column
+  is still low from power-up when SOUT first joins it. It happens once, before the first decision that
+  counts, and no row holds it. Not fixed.
+
+Latch layout
+~~~~~~~~~~~~
+
+- **Tall first floorplan.** Long spines gave x1 and x2 30 fF each, 17 fF of it to each other. Five shorter
+  rows bring x1 and x2 to 12 fF.
+- **Extracted latch decided low for both signs.** Its built-in offset was over 1 mV at tt and ss_cold, from
+  four asymmetries: x2's columns faced the tail device, the lower crossing track had longer risers, the
+  minimum-length rule stretched the x1 stub inward and the x2 stub outward, and the supply risers stood at
+  the left ends only. The units were reoriented, riser and spine lengths made equal and a supply riser put
+  on each side.
+- **Tail beside the inner M2 units.** outn took 0.09 fF more from cmp_clk, worth +0.55 mV at the latch. The
+  tail device has its own row above the pair.
+- **SR latch at one end.** Unequal set and reset loads were worth -1.65 mV, because both rise while lo1 and
+  lo2 fall together. The two halves of the SR latch are now mirrored.
+- **Tail spines nearer the x2 risers** were worth -0.15 mV. They stand in the gaps between the units.
+- The extracted latch's built-in offset is -0.175, -0.125 and -0.175 mV at tt, ss_cold and ff_hot, about
+  2 uV at the comparator input (scratch staircase bench, not kept). Its decision time at 1 mV is 2.2, 3.1
+  and 2.1 ns extracted, against 1.1 to 1.6 ns on the schematic without wire loads, because the extracted
+  wiring on lo1, lo2, x1 and x2 is 4 to 7 times the old estimates.
+- **Latch bench step.** Run as 4 us slots with a 1 ns step limit the -1 mV strobe decided wrong. The bench
+  holds the step at 50 ps over 1.3 us, within 0.6% of a 20 ps run.
+
+Bias layout
+~~~~~~~~~~~
+
+- **TM1.b.** The two filter plates' TopMetal1 covers were 1.60 um apart, under 1.64 um. The plates are
+  1.5 um further apart.
+- **Kicks on the cascode gates.** The first cut's extracted bias kicked vcp by +20 mV at tt and +38 mV at
+  ss_cold when en fell (5 mV on the schematic), through neighbouring M4 spines (vcp beside vbp 6.6 fF,
+  pdrop beside enable_n 7.9 fF). The spines were reordered so that the nets that swing with en sit nearest
+  their rows with vdd between them and the bias lines. Coupling from switching nets to bias lines fell from
+  about 20 fF to 3 fF, and the kicks are now 2.6 to 3.7 mV on x and 5.2 to 6.3 mV on y.
+- **Equal narrow fingers rejected.** A 12u/1u device drawn as twelve 1 um fingers carried 57% more current
+  at 2 uA than one 12 um finger (hand run at tt). The mirror units keep the finger widths of the devices
+  they feed (12 um for MN and MNB, 2 um for the preamp's tail units), with equal length and end dummies.
+- **rhigh layers.** Magic writes rhigh without nSD and EXTBlock, and the deck then did not see valid
+  resistors (Rhi.b, Rhi.c, Rhi.e). layout/bias.tcl adds both layers over each resistor body after the GDS
+  is written.
+
+Preamp layout
+~~~~~~~~~~~~~
+
+- **Gates shorted to vss.** The dummy ring stretched over the spine field and its vss drop landed on the gb
+  spine, and the generator had silently shrunk the 124 um ring strips to 30 um (its largest plate), leaving
+  their bottom plates floating. The ring is drawn in segments and the array stands right of the field.
+- **7.6 fF more on ga than on gb.** Only the ga bus ran beside the ring. Both buses run on TopMetal1 at equal
+  length with a vss line below them.
+- **Side asymmetries of 8 fF** on fn and fp, outp and outn, and hold, from track orders that gave the two
+  sides different neighbours. The channels and the spine field are ordered as mirror images.
+- **Step share at the strobe 86%.** fn and outp shared 11 fF one track apart, which the second stage's gain
+  multiplies. Three tracks apart they share 4.5 fF and the share is 88% (95% on the schematic). Most of what
+  remains is inside the 96 um pair (fn to tail1 about 26 fF).
+- **First pair with both ends alike.** ABBA repeated three times put M1 at both ends and 6 fF more from fn to
+  tail1 than from fp. The units run ABBA ABBA BAAB between shorted end units.

@@ -210,3 +210,68 @@ Review of the calibration timing change
        of comparator and buffer. It leaves 0.2 % of the channels above one step at tt, 0.5 % at ss_cold
        and none at ff_hot, worst 1.06 steps. The transistor rows, which are noiseless, are met at every
        corner and on every mismatch sample.
+
+Review of the whole channel drawn and the shared mode
+-----------------------------------------------------
+
+The plan's sections on drawing the comparator and bias, on the comparator's residual and on the shared
+mode were read against the specification and the built design by one reviewer with no part in them, by
+hand calculation from the netlists, the kit's model cards and the last whole run. Findings 19 to 21 belong
+to the shared mode, which is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - Larger input capacitors do not bring the comparator's random offset to 0.10 mV, because most of it
+       is the latch's offset and the preamp's own offset over a gain of 34.
+     - major
+     - The latch's share was measured alone first (0.136, 0.151 and 0.181 mV at tt, ss_cold and ff_hot,
+       against 0.111 mV for the preamp at tt). The preamp became two stages inside one auto-zero loop,
+       with a loop gain of 40 dB, and its input capacitors 4 pF a side for the noise line.
+     - Row threshold_sigma (at most 0.10 mV, 20 samples of benches/threshold_spread.spice on the extracted
+       comparator) and row comparator_noise (at most 100 uV rms at every corner, model bench, estimate),
+       both in signoff/column.toml. The preamp's gain and its share of a step at the strobe are held on
+       the drawn preamp alone by signoff/cmp_preamp.toml.
+   * - 18
+     - The threshold bench searched only +-0.5 mV, and a sample beyond that end was reported at the end,
+       so the sigma understated the spread.
+     - major
+     - benches/threshold_search.spice bisects -1.5 to +1.5 mV in seven halvings (23 uV) and prints no
+       threshold when every trial fell on one side, so that run fails.
+     - The threshold and threshold_spread benches at every locked and crossed corner and on every mismatch
+       sample.
+   * - 19
+     - The shared benches would push CI past 30 minutes at 20 CPU-seconds a slot.
+     - major
+     - Not built yet. The shared offset bench is to run 8 samples in CI and 20 or more as a make target,
+       with the budget redone from the measured cost of a channel3 slot.
+     - Not built yet (signoff/pending, channel3).
+   * - 20
+     - The shared columns had no error budget, and the held move caps the bus-to-column capacitance at
+       1.25 fF, less than SAZ's 1.3 fF in the drawn core.
+     - minor
+     - Not built yet. The shared mode is to spend 1.0 mV of the measured margin, and each SDk is to be
+       drawn smaller than SAZ with bus kept away from the column lines.
+     - Not built yet (signoff/pending, demux and channel3).
+   * - 21
+     - A column-difference row read on a line at one level cannot see the held move.
+     - minor
+     - Not built yet. The shared offset bench is to add lines with column 0 at 0.5 V against 2.5 V on the
+       others, and the reverse.
+     - Not built yet (signoff/pending, channel3).
+   * - 22
+     - Four times the input capacitance carries four times the charge when auto-zero closes slowly at
+       power-up, which may raise the preamp outputs at the sg13_lv latch gates, and the noise line sits at
+       its limit once the divider and the preamp's own noise are counted.
+     - minor
+     - The slow close of az_on was lengthened to 500 ns (300 fF at 2 uA). The noise line counts the gates'
+       kT/C through the input divider (0.94 to 0.95) and the preamp's own noise at the strobe.
+     - Row cmp_out_peak (channel bench, extracted channel, every locked corner). The crossed corners run
+       no channel bench, so the peak at ss_cold_high was not rerun. Row comparator_noise.

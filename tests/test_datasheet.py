@@ -120,3 +120,30 @@ def test_supply_margin_from_the_error_row(tmp_path):
     cells = [line[7:] for line in lines if line.startswith(("     - ", "   * - "))]
     # margin 4 mV; 4 mV at 1000 mV/V allows 4 mV of vdd, 250 mV of vddl at 16 mV/V
     assert cells[-11:] == ["tt", "1000", "2", "-16", "-0.60", "21.4", "0.11", "70.8", "4", "4", "250"]
+
+
+# SOURCES
+
+def netlists(folder, leaves):
+    (folder / "netlists").mkdir(parents=True, exist_ok=True)
+    for leaf in leaves:
+        (folder / "netlists" / f"{leaf}.spice").write_text("* extracted\n")
+
+
+def test_source_of_the_whole_channel_extracted(tmp_path):
+    netlists(tmp_path, ("core", "cmp_preamp", "cmp_latch", "bias"))
+    assert datasheet.source(tmp_path, "channel") == "extracted channel"
+    assert datasheet.source(tmp_path, "model") == "model against the extracted channel"
+    assert datasheet.source(tmp_path, "threshold") == "extracted comparator and bias"
+
+
+def test_source_names_the_leaves_that_are_drawn(tmp_path):
+    netlists(tmp_path, ("core",))
+    assert datasheet.source(tmp_path, "channel") == "channel, extracted core"
+    assert datasheet.source(tmp_path, "core_slot") == "extracted core"
+    assert datasheet.source(tmp_path, "latch") == "latch schematic"
+
+
+def test_source_of_an_unknown_bench_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source(tmp_path, "nobench")
