@@ -148,6 +148,16 @@ def verdict(folder):
     return report["verdict"], stamp
 
 
+def report_figure(folder, name):
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"no report {path}")
+    figures = json.loads(path.read_text()).get("figures", {})
+    if name not in figures:
+        raise DatasheetError(f"{path} has no figure {name}")
+    return float(figures[name])
+
+
 def pending_rows(path=ROOT / "signoff" / "pending"):
     names = set()
     for line in Path(path).read_text().splitlines():
@@ -303,6 +313,18 @@ def model_table(folder, corners):
     return table(["term", *corners], lines)
 
 
+def area_table(runs):
+    """Area and wiring capacitance of each drawn block, from its own configuration's run."""
+    lines, total = [], 0.0
+    for block in BLOCKS:
+        area = report_figure(Path(runs) / block, f"{block}.area_um2")
+        wiring = report_figure(Path(runs) / block, f"{block}.wiring_fF")
+        total += area
+        lines.append([block, number(area), number(wiring)])
+    lines.append(["channel, four blocks", number(total), ""])
+    return table(["block", "area (um2)", "wiring capacitance (fF)"], lines)
+
+
 def records_text(folder):
     text = []
     for name in ("linearity", "calibration"):
@@ -374,6 +396,7 @@ def regions(runs, records):
         "model": lambda: model_table(column, corners),
         "records": lambda: records_text(records),
         "further": lambda: further_table(column, corners),
+        "area": lambda: area_table(runs),
     }
 
 

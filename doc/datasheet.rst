@@ -19,13 +19,13 @@ column shows on the panel as vertical stripes.
                 SAZ: g─o │MNC cascode on vcn              │
                          │MN  10 uA sink, MNB 30 uA boost │
                          └────────────────────────────────┘
-    in, out ──> cmp_preamp (AC-coupled, auto-zeroed, hv) ──> cmp_latch (lv) ──dec──> trim_sar ──trim[4:0]──> core
+    in, out ──> cmp_preamp (AC-coupled, two stages in one auto-zero loop, hv) ──> cmp_latch (lv) ──dec──> trim_sar ──trim[4:0]──> core
     ibias ──> bias (vbn, vbnb, vcn, vcp, vbp)
 
-Every figure below names the run that made it and whether it comes from the extracted layout of the core,
-from schematics, or from the model. In the whole runs the core is simulated from its extracted netlist
-(capacitance only). The comparator and the bias are not drawn, so they are schematics, and trim_sar is
-co-simulated in Verilator from its RTL.
+Every figure below names the run that made it and whether it comes from extracted layout, from
+schematics, or from the model. The four analog blocks (core, cmp_preamp, cmp_latch and bias) are drawn,
+and the whole runs simulate each of them from its extracted netlist (capacitance only), so the channel's
+figures come from the extracted channel. trim_sar is co-simulated in Verilator from its RTL.
 
 Pins
 ----
@@ -49,7 +49,8 @@ Pins
    * - in
      - input
      - 0.5 to 2.5 V
-     - from the column DAC, 10 kOhm source in every bench
+     - from the column DAC, 10 kOhm source in every bench. Loaded by CS through SIN once done is high, and
+       also by the comparator's input plates while done is low
    * - out
      - output
      - 0.5 to 2.5 V
@@ -115,7 +116,7 @@ A slot is 4 us. The lines are high at the times below, counted from the start of
    * - cmp_sel
      - vdd
      - 3.470 to 3.980
-     - plate A on out, plate B stays on in
+     - plate A on out, plate B stays on in. Plate A returns to in only after it has left out
    * - cmp_clk
      - vddl
      - 3.930 to 3.970
@@ -168,6 +169,29 @@ and the comparator ignores them once done is high, so the timing generator may k
 
 While done is low a half-step capacitor raises the output by half a step, so the search centres the held
 residual within half a step of zero.
+
+The input must stay at one level through slots 1 to 8, and that level may be anywhere from 0.5 to 2.5 V.
+The calibration removes the channel's offset at that level, so the end-of-slot error at the other end of
+the range carries the spread of the finite-gain error over the level. The channel_cal_low and
+channel_cal_high benches calibrate at 0.5 V and at 2.5 V and then make the channel bench's steps, and their
+rows hold both to the error and residual limits at every corner (table below).
+
+Comparator
+~~~~~~~~~~
+
+The comparator is an AC-coupled preamplifier followed by a StrongARM latch. Each input of the preamplifier
+is a 4 pF cap_cmim capacitor (four 1 pF plates in common centroid with the other side's) whose bottom plate
+is switched between in and out, and whose top plate drives a gate of the first stage. The preamplifier has
+two stages, a low-gain first stage with diode loads and a second stage with diode loads and a 0.92 cross
+pair, and one auto-zero loop closes around both while cmp_az is high. The offsets of both stages and of the
+latch are then divided by the loop gain of about 100. In the comparing state the gain from in to the latch
+inputs is about 100 with an output time constant of about 60 ns, so about 5% of a step of the column that
+arrives when ph_f falls is still missing at the strobe 180 ns later.
+
+Once done is high, en turns both tails off and the comparator holds a fixed state until the next reset.
+Both plates are switched off in and pulled to vss through weak switches, the auto-zero switches are held
+closed onto the clamped outputs, and every input gate sits near vss. in is then loaded by CS alone, and no
+later level of in reaches a gate.
 
 Electrical characteristics
 --------------------------
@@ -1097,11 +1121,36 @@ is still high.
 Layout
 ------
 
-The core (buffer, switches, trim DAC and half step) is drawn by layout/core.tcl from the kit's Magic
-device generators, with the trim and sampling capacitors in common centroid. The comparator and bias are
-not drawn. The drawn core's size and wiring capacitance are in the rows of signoff/core.toml above.
+Each analog block is drawn by its own Magic script from the kit's device generators, and each has a
+configuration of kind analog that holds it to zero DRC errors, an LVS match and one or more rows on the
+block alone (tables above). The blocks are not yet placed together in one layout, so the channel's area
+below is the sum of the four and leaves out the wiring between them and trim_sar.
 
-.. image:: core_layout.png
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - block
+     - matching as drawn
+   * - core
+     - trim array in common centroid with a dummy ring, CS and CG plates symmetric, MN and MNB units
+       interdigitated
+   * - cmp_preamp
+     - eight 1 pF input plates in common centroid (ABBA over BAAB) with a ring of dummy plates, both input
+       pairs and the loads interdigitated with end dummies, the two sides routed as mirror images, the
+       auto-zero switches and their dummies placed alike, the tail units in one row
+   * - cmp_latch
+     - input pair in common centroid, cross-coupled pairs side by side, equalizer between x1 and x2, the
+       whole latch including its SR latch mirrored about its centre line
+   * - bias
+     - mirror units of equal length in one row with end dummies, the PMOS diodes in a row of their own,
+       rhigh resistors with nSD and EXTBlock added
+
+.. BEGIN GENERATED area (generated by doc/datasheet.py from the whole runs of make check; edit the script, not the tables)
+
+.. END GENERATED area
+
+.. image:: layout.png
 
 Plots
 -----

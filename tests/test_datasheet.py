@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -147,3 +148,32 @@ def test_source_names_the_leaves_that_are_drawn(tmp_path):
 def test_source_of_an_unknown_bench_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.source(tmp_path, "nobench")
+
+
+# AREA
+
+def write_report(folder, block, area, wiring):
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = {f"{block}.area_um2": area, f"{block}.wiring_fF": wiring}
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": figures}))
+
+
+def test_area_table_adds_the_blocks(tmp_path):
+    for area, block in enumerate(datasheet.BLOCKS, start=1):
+        write_report(tmp_path / block, block, area * 1000.0, 10.0 * area)
+    text = "\n".join(datasheet.area_table(tmp_path))
+    assert "     - 10000" in text.split("channel, four blocks")[1]
+    assert "     - 4000" in text
+
+
+def test_area_table_needs_every_block(tmp_path):
+    write_report(tmp_path / "core", "core", 1000.0, 10.0)
+    with pytest.raises(DatasheetError):
+        datasheet.area_table(tmp_path)
+
+
+def test_area_table_needs_the_figure(tmp_path):
+    for block in datasheet.BLOCKS:
+        write_report(tmp_path / block, "other", 1.0, 1.0)
+    with pytest.raises(DatasheetError):
+        datasheet.area_table(tmp_path)

@@ -17,7 +17,7 @@ LTPS TFTs for TFT-LCDs" (section 2), moved to bulk CMOS with a cascoded sink and
              SAZ: g─o │MNC cascode on vcn              │
                       │MN  10 uA sink, MNB 30 uA boost │
                       └────────────────────────────────┘
- in, out ──> cmp_preamp (AC-coupled, auto-zeroed, hv) ──> cmp_latch (lv) ──dec──> trim_sar ──trim[4:0]──> core
+ in, out ──> cmp_preamp (AC-coupled, two stages in one auto-zero loop, hv) ──> cmp_latch (lv) ──dec──> trim_sar ──trim[4:0]──> core
  ibias ──> bias (vbn, vbnb, vcn, vcp, vbp)
 ```
 
@@ -69,7 +69,7 @@ supply current and settling into a heavy column as stretch rows without a limit.
 holds nine crossings of process, supply, temperature and passives with the short benches, and passes. The
 datasheet lists all of them.
 
-![Drawn core](doc/core_layout.png)
+![The four drawn blocks of the channel](doc/layout.png)
 
 ## Running
 
@@ -125,8 +125,8 @@ level, but the measured error keeps 2.9 mV of margin to the limit at the worst c
 | benches | ngspice decks, dut.spice (the channel with trim_sar co-simulated in Verilator), slot_timing.spice and comparator_phases.spice (supplies, phases and column shared by the slot benches), threshold.spice (the comparator alone), core_slot.spice, supply_step.spice and load.spice (the core alone), slots.py and load.py, which measure them, and logic/ (the SystemVerilog bench and reset test of trim_sar) |
 | model | the model of errors and noise (equations.py), its block decks (decks.py), the model bench's command (bench.py) and the records (records.py) |
 | flow | config.mk, the SDC, the OpenROAD flow script of trim_sar and its figures |
-| layout | core.tcl, the Magic script that draws the core from the kit's device generators |
-| signoff | column.toml with the locked column.limits.toml, core.toml (the drawn core), crossed.toml (crossed corners) and pending |
+| layout | one Magic script a drawn block (core.tcl, cmp_preamp.tcl, cmp_latch.tcl, bias.tcl), each drawing its block from the kit's device generators |
+| signoff | column.toml with the locked column.limits.toml, one configuration a drawn block (core.toml, cmp_preamp.toml, cmp_latch.toml, bias.toml), crossed.toml (crossed corners) and pending |
 | tests | pytest for the measurement code, the model, the flow figures, the plots and the datasheet tables, with their cases and the planted fault patches |
 | doc | datasheet, design review, design notes, the plots and their scripts |
 
