@@ -3,7 +3,9 @@
 * The threshold is the mean of the held levels of the last trials on either side of it. A search
 * with no trial on one side ended at its limit, so the approach prints no threshold.
 .control
-save v(dec) v(out) v(in) v(vddl)
+save v(dec) v(out) v(in) v(vddl) v(xcmp.outp) v(xcmp.outn)
+set cmp_peak = 0
+set peak_found = 0
 
 foreach approach $approaches
   set failed = 0
@@ -52,6 +54,17 @@ foreach approach $approaches
       echo "approach $approach: the first slot did not decide as set"
       set failed = 1
     end
+    * highest preamp output at the latch gates, power-up and overloads included
+    let trial_peak = vecmax(v(xcmp.outp))
+    let trial_peak_n = vecmax(v(xcmp.outn))
+    if trial_peak_n > trial_peak
+      let trial_peak = trial_peak_n
+    end
+    if trial_peak > $cmp_peak
+      set cmp_peak = "$&trial_peak"
+      set peak_found = 1
+    end
+
     let window = (time gt 7.88e-6) * (time lt 7.925e-6)
     let held = mean(window * (v(out) - v(in))) / mean(window) * 1000
     echo "approach $approach level $level held $&held above $&above"
@@ -89,5 +102,8 @@ foreach approach $approaches
       echo "threshold_below_mv = $&threshold"
     end
   end
+end
+if $peak_found = 1
+  echo "cmp_peak_v = $cmp_peak"
 end
 .endc
