@@ -1,7 +1,7 @@
 RTL := rtl/trim_sar_cosim.v rtl/trim_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout channel logic flow plots datasheet linearity calibration test check clean
+.PHONY: all setup layout channel logic flow plots datasheet linearity calibration calibration-level test check clean
 
 all: build/trim_sar.so
 
@@ -67,6 +67,12 @@ linearity:
 
 calibration:
 	python3 model/records.py calibration $(MODEL_RUN)
+
+# The channel calibrated at 0.5 V and at 2.5 V, then the channel bench's steps, at every corner. A verdict
+# of FAIL is recorded like a pass; only a run that could not be judged stops make.
+calibration-level: all layout
+	status=0; signoff run benches/calibration_level.toml --out build/records/calibration_level || status=$$?; \
+	if [ $$status -gt 1 ]; then exit $$status; fi
 
 # pytest exits 5 when it collects nothing, which is reported and not taken as a pass of any test
 test:

@@ -325,6 +325,15 @@ def area_table(runs):
     return table(["block", "area (um2)", "wiring capacitance (fF)"], lines)
 
 
+def level_text(records):
+    """The record of make calibration-level: its verdict and rows."""
+    folder = Path(records) / "calibration_level"
+    state, stamp = verdict(folder)
+    return ([f"`make calibration-level` (signoff run benches/calibration_level.toml), finished "
+             f"{stamp:%Y-%m-%d %H:%M} UTC, verdict {state}.", ""]
+            + rows_table(folder, "benches/calibration_level.toml", set()))
+
+
 def records_text(folder):
     text = []
     for name in ("linearity", "calibration"):
@@ -356,7 +365,7 @@ def rows_text(runs, pending):
 
 # The README gives the locked rows, the project rows of the comparator, the input gate and the
 # calibration level, and the rows of each drawn block alone.
-README_ROWS = ("threshold_sigma", "comparator_noise", "input_gate_low", "cal_low_error", "cal_high_error")
+README_ROWS = ("threshold_sigma", "comparator_noise", "input_gate_low", "cmp_out_peak_start")
 BLOCKS = ("core", "cmp_preamp", "cmp_latch", "bias")
 
 
@@ -397,6 +406,7 @@ def regions(runs, records):
         "records": lambda: records_text(records),
         "further": lambda: further_table(column, corners),
         "area": lambda: area_table(runs),
+        "levels": lambda: level_text(records),
     }
 
 
