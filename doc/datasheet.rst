@@ -957,13 +957,16 @@ Offset and matching
 -------------------
 
 Column-to-column offset is what the calibration removes. The offset bench calibrates the whole channel at
-1.5 V in 20 fixed-seed mismatch samples at tt on the extracted core, and its rows in the table above give
-the sigma after trim, the sigma before trim (code 16 with the half step, slot 2), and the residual and
-calibration time of every sample. The model draws 1000 channels from its own terms (next section) at
-every corner, to give the spread that 20 samples can't show, including the sampled noise of the comparator
-and the buffer, which transient runs do not contain. In that record a few channels in a thousand end
-slightly more than one step off at tt and ss_cold, where the comparator's random offset and noise together
-reach half a step, while every transistor sample meets the residual row.
+1.5 V in 20 fixed-seed mismatch samples at tt on the extracted channel, and its rows in the table above
+give the sigma after trim, the sigma before trim (code 16 with the half step, slot 2), and the residual and
+calibration time of every sample. The comparator's own share is held by two rows: the threshold sigma over
+20 mismatch samples of the comparator alone (threshold_spread bench, cold start, bisection over +-1.5 mV
+to 23 uV, a sample at an end of the search fails), and its noise referred to the input (model bench,
+estimate). Together they give the comparator's residual at 3 sigma against the 0.45 mV that the error
+budget allows it. The model draws 1000 channels from its own terms (next section) at every corner, to give
+the spread that 20 samples can't show, including the sampled noise of the comparator and the buffer,
+which transient runs do not contain. Its record below gives the share of channels whose residual exceeds
+one step at each corner.
 
 Model of errors and noise
 -------------------------
@@ -1197,30 +1200,34 @@ and the slot after it.
 Limitations
 -----------
 
-These are known and not fixed. Each is measured or estimated as stated, and none makes a row of the
-specification fail.
+These are known and not fixed. Each is measured or estimated as stated.
 
 - **Supply within a slot.** The output follows vdd one to one between the opening of SAZ and the hold of
   the column (section Supplies). This is inherent to a stage that samples its threshold against vdd.
-- **Comparator residual.** The comparator's random offset (row threshold_sigma) and its sampled noise
-  (model, estimate) give about 0.7 mV at 3 sigma against the 0.45 mV that the error budget allows it. The
-  transistor benches are noiseless and meet every calibration row. The model's 1000-channel record, which
-  adds both, gives the share of channels that a noisy decision leaves more than one step off.
-- **Comparator load on in after calibration.** Both input plates of the comparator (2 x 384 fF) stay on
-  in once done is high, and the preamplifier's input gates keep the level of the last auto-zero. A fall of
-  in by more than about 0.7 V below that level pulls the gates below vss, and their slow recovery loads in
-  while the buffer samples. At ff_hot this put the 0.5 V level of the sweep 0.5 mV high. The error rows
-  include it.
+- **Slot 7, in which done rises.** The comparator is released at 0.1 us of slot 7, while the buffer
+  samples, and that slot ends 0.6 to 1.3 mV lower than the following slots at the same code. The residual
+  rows read slot 7. The channel calibrated at 1.5 V meets its residual row at every corner, but
+  calibrated at 0.5 V it reads 1.15 steps at ff_hot (section Calibration level), over one step, while the
+  error from slot 8 on stays within its limit. The first line written after calibration carries this
+  error.
+- **Comparator noise and residual spread.** The transient benches are noiseless. The comparator's noise
+  referred to the input is an estimate from .noise (row comparator_noise), and the model's 1000-channel
+  record adds it to the random offsets to give the share of channels that a noisy decision leaves more
+  than one step off.
 - **Loop gain on the extracted core.** SAZ couples g to az (and so to o) by about 1.3 fF in the drawn
   core, which lowers the low-frequency loop gain by 4 to 6 dB against the schematic and widens the error's
   spread over the level (further figures, loop.gain_db and the sweep).
 - **Trim step.** The TopMetal1 wiring over each trim unit makes the step larger than drawn (trim step
   terms of the model), so half a step at ff_hot exceeds the 0.55 mV that the budget gives quantisation.
-- **Latch inner nodes at the crossed corner ss_cold_high.** The StrongARM latch's inner nodes reach
-  1.38 V at vddl = 1.32 V (no row watches them). The sg13_lv devices are rated 1.2 V nominal.
+- **Latch nodes above vddl.** The StrongARM latch's inner nodes reach 1.38 V at vddl = 1.32 V at the
+  crossed corner ss_cold_high (schematic, earlier run), and on the extracted latch alone lo1 and lo2
+  overshoot to 1.43 V at tt and 1.55 V at ff_hot at the strobe's rise, and x1 and x2 reach 1.49 V at
+  ff_hot, for a few nanoseconds (latch bench). The sg13_lv devices are rated 1.2 V nominal. No row watches
+  these nodes.
 - **First slot after power-up.** From a cold start the core alone ends its first slot about 0.4 V short
   of 2.5 V. The channel discards the first decision, and the first step of every bench comes later.
-- **Not drawn.** The comparator and bias are schematics with estimated wire loads, and trim_sar is placed
-  and routed on its own, not beside the core.
+  Calibrated at 0.5 V, g rises 0.20 V above vdd in slot 2 at ff_hot.
+- **Area.** The preamp's 4 pF input plates and its first stage make it the largest block (section
+  Layout). The four blocks are drawn apart and not yet placed together with trim_sar.
 - **Loads.** The channel with its calibration was run only with the specified load. The load bench runs
-  the core alone.
+  the core and bias alone.

@@ -812,14 +812,38 @@ Calibration level
 ~~~~~~~~~~~~~~~~~
 
 - The error after a calibration at either end of the range is the spread of the finite-gain error over the
-  level, seen from the other end. At ff_hot the channel calibrated at 2.5 V ends 3.72 mV off at 0.5 V, and
-  calibrated at 0.5 V 3.28 mV off at 2.5 V (channel_cal_high and channel_cal_low benches, extracted core,
-  bias and latch with the preamp schematic). Both are held to the error limit at every corner by their own
-  rows.
-- **g above vdd after a cold start at 0.5 V.** Calibrated at 0.5 V at ff_hot, g rose 0.205 V above vdd in
-  slot 2, just over the 0.2 V that row g_high holds for the channel calibrated at 1.5 V, because the column
-  is still low from power-up when SOUT first joins it. It happens once, before the first decision that
-  counts, and no row holds it. Not fixed.
+  level, seen from the other end. Calibrated at 0.5 V the worst error is 1.45, 2.19 and 3.26 mV at tt,
+  ss_cold and ff_hot, and calibrated at 2.5 V 1.90, 2.12 and 3.71 mV (`make calibration-level` on the
+  extracted channel, 2026-12-20). Both are inside the 5 mV limit at every corner. The two benches cost
+  2,100 CPU-seconds on this host, so they are a recorded make target and not part of CI.
+- **Slot 7 disturbed by the release of the comparator (open).** done rises at 0.1 us of slot 7, while the
+  buffer samples, and the comparator's release then moves the sampled charge on g. Slot 7 ends 0.6 to
+  1.3 mV below slot 8 at the same code. At ff_hot, calibrated at
+  0.5 V, g sat 0.5 mV higher than in slot 8 as SAZ opened, and 8.9 mV higher at 0.3 us, so the sampling
+  loop had not recovered from the release by 0.45 us. The residual rows read slot 7, so the recorded
+  calibration at 0.5 V ends 1.15 steps off at ff_hot, over the one step that the residual row of the
+  channel allows, while the same channel is 0.2 steps off from slot 8 on. The channel calibrated at
+  1.5 V reads 0.04 to 0.54 steps in slot 7 (CI run). On the comparator alone (hand run at ff_hot, schematic)
+  in dips by 52 mV 28 ns after en falls and recovers by 0.38 us, and the bias lines are back within 0.2 mV
+  by then, so the disturbance reaches g by a path that the hand run does not show. A slower pull-up of
+  az_on (XMonk 0.5u/40u) left the dip of in unchanged and drove the gates to -0.59 V, so it was not
+  kept. Releasing the comparator after the sampling phase, or opening the in switches before anything
+  else moves, are the fixes still to try.
+- **g above vdd after a cold start at 0.5 V.** Calibrated at 0.5 V at ff_hot, g rose 0.204 V above vdd in
+  slot 2, just over the 0.2 V that row g_high holds for the channel calibrated at 1.5 V, because the
+  column is still low from power-up when SOUT first joins it. It happens once, before the first decision
+  that counts. Not fixed.
+
+CI time
+~~~~~~~
+
+- **CI over its 30 minutes.** With the whole channel extracted and the two-stage preamp, a calibration slot
+  of the channel bench costs about 30 CPU-seconds on this host (the first cut took 13 on the same host
+  under load), and a bisection trial of the threshold benches 10 to 13 CPU-seconds. Hand runs of two slots
+  put most of it in the preamp: 58 s with it, 33 s with its outputs stood in by sources, 50 s with the
+  first cut's preamp. Neither KLU (slower) nor method=trap (5% faster) helped. The calibration-level benches
+  left CI for a make target. The whole clean-clone run still takes more than 30 minutes on 8 cores here
+  (README, Simulation time). Not fixed.
 
 Latch layout
 ~~~~~~~~~~~~

@@ -84,6 +84,7 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 | `make setup check` | the same set-up, then the layout, the pytest tests, `signoff run` on each configuration in signoff/ (column, core, crossed), and the pending list; fails on SIGNOFF FAIL or ERROR. CI (.ci/run) calls it |
 | `make datasheet` | after `make check`: the model's records, the plots and the datasheet's tables, from that run |
 | `make linearity`, `make calibration` | the model's records of all 256 codes and of 1000 drawn channels, from the last whole run, in build/records |
+| `make calibration-level` | the channel calibrated at 0.5 V and at 2.5 V at every corner (benches/calibration_level.toml), recorded in build/records/calibration_level; too long for CI |
 | `make layout` | draws every block that has a script in layout/ in Magic and writes build/layout/BLOCK.gds |
 | `make logic`, `make flow` | the logic bench and reset test in Icarus, and the OpenROAD flow of trim_sar |
 
@@ -122,7 +123,7 @@ level, but the measured error keeps 2.9 mV of margin to the limit at the worst c
 |---|---|
 | cells | one block a file as a SPICE subcircuit (core, cmp_preamp, cmp_latch, bias), with the levels comparator and channel |
 | rtl | trim_sar.sv and its single-vector wrapper for d_cosim |
-| benches | ngspice decks, dut.spice (the channel with trim_sar co-simulated in Verilator), slot_timing.spice and comparator_phases.spice (supplies, phases and column shared by the slot benches), threshold.spice (the comparator alone), core_slot.spice, supply_step.spice and load.spice (the core alone), slots.py and load.py, which measure them, and logic/ (the SystemVerilog bench and reset test of trim_sar) |
+| benches | ngspice decks, dut.spice (the channel with trim_sar co-simulated in Verilator), slot_timing.spice, channel_run.spice and comparator_phases.spice (supplies, phases, column and run shared by the slot benches), channel_cal_low.spice and channel_cal_high.spice with calibration_level.toml (the recorded calibration at either end), threshold.spice and threshold_spread.spice (the comparator alone, sharing threshold_circuit.spice and threshold_search.spice), preamp_alone.spice, latch.spice and bias.spice (the drawn blocks alone), core_slot.spice, supply_step.spice and load.spice (the core alone), slots.py and load.py, which measure them, and logic/ (the SystemVerilog bench and reset test of trim_sar) |
 | model | the model of errors and noise (equations.py), its block decks (decks.py), the model bench's command (bench.py) and the records (records.py) |
 | flow | config.mk, the SDC, the OpenROAD flow script of trim_sar and its figures |
 | layout | one Magic script a drawn block (core.tcl, cmp_preamp.tcl, cmp_latch.tcl, bias.tcl), each drawing its block from the kit's device generators |
@@ -132,6 +133,9 @@ level, but the measured error keeps 2.9 mV of margin to the limit at the worst c
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. Every locked row is met at every
-corner on the extracted core. The design notes and the datasheet's limitations list what is known and not
-fixed.
+signoff/pending lists what is not met or not built yet, and CI prints it: the shared mode (one channel over
+three columns) is not built. Every locked row is met at every corner on the extracted channel. The slot in
+which done rises carries an error of up to 1.3 mV from the comparator's release, which leaves the recorded
+calibration at 0.5 V 1.15 steps off at ff_hot in that slot, and the whole CI run takes longer than its
+30-minute aim (Simulation time). The design notes and the datasheet's limitations list what is known and
+not fixed.
