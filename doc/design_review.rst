@@ -273,5 +273,6 @@ to the shared mode, which is not built yet and stands in signoff/pending.
      - minor
      - The slow close of az_on was lengthened to 500 ns (300 fF at 2 uA). The noise line counts the gates'
        kT/C through the input divider (0.94 to 0.95) and the preamp's own noise at the strobe.
-     - Row cmp_out_peak (channel bench, extracted channel, every locked corner). The crossed corners run
-       no channel bench, so the peak at ss_cold_high was not rerun. Row comparator_noise.
+     - Row cmp_out_peak (channel bench, extracted channel, every locked corner) and row
+       cmp_out_peak_start (threshold bench: power-up and overloads of either sign, extracted comparator,
+       every locked and crossed corner, ss_cold_high included). Row comparator_noise.
