@@ -19,6 +19,7 @@ import slots  # noqa: E402
 from slots import SLOT, MeasurementError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+CHANNEL = ("core", "cmp_preamp", "cmp_latch", "bias")
 RISING_SLOT, FALLING_SLOT = 10, 11  # full-scale steps of the channel bench
 CALIBRATION_SLOTS = range(1, 9)
 SETTLE_LIMIT_US = 2.5
@@ -47,9 +48,11 @@ def run_folder(top, bench, corner):
 
 
 def netlist_of(folder):
-    """The core's netlist in a run: signoff keeps an extracted core as core.spice beside the run."""
+    """What a run simulated: signoff keeps each extracted leaf as LEAF.spice beside the run."""
     for parent in [folder, *folder.parents]:
         netlists = parent / "netlists"
+        if all((netlists / f"{leaf}.spice").is_file() for leaf in CHANNEL):
+            return "extracted channel"
         if (netlists / "core.spice").is_file():
             return "extracted core"
         if (netlists / "core.schematic.spice").is_file():

@@ -101,7 +101,10 @@ def main(arguments):
         except (FileNotFoundError, KeyError, ValueError, equations.ModelError) as error:
             summary, failed = f"FAILED: {error}", True
         lines.append(f"{corner}: {summary}")
-    text = (f"{record}, model with parameters from the model bench in {run} (extracted core)\n"
+    leaves = ("core", "cmp_preamp", "cmp_latch", "bias")
+    drawn = all((Path(run) / "netlists" / f"{leaf}.spice").is_file() for leaf in leaves)
+    text = (f"{record}, model with parameters from the model bench in {run} "
+            f"({'extracted channel' if drawn else 'extracted core'})\n"
             + "\n".join(lines) + "\n")
     (RECORDS / f"{record}.txt").write_text(text)
     print(text, end="")

@@ -109,6 +109,9 @@ def test_source_of_the_core(tmp_path):
     assert plots.netlist_of(run) == "core schematic"
     (tmp_path / "netlists" / "core.spice").write_text("")
     assert plots.netlist_of(run) == "extracted core"
+    for leaf in ("cmp_preamp", "cmp_latch", "bias"):
+        (tmp_path / "netlists" / f"{leaf}.spice").write_text("")
+    assert plots.netlist_of(run) == "extracted channel"
 
 
 def test_missing_run_fails(tmp_path, capsys):
