@@ -799,7 +799,8 @@ Input plates after calibration
   runs), and the channel calibrated at 2.5 V ended slot 9 at 0.5 V 5.19 mV off at ff_hot, 1.4 mV more than
   the later slots at the same level, because the gates' junctions drew on in through its source. Both
   plates now go to vss and the auto-zero switches stay closed onto the clamped outputs while hold is high.
-  The lowest gate after done is -0.025 V worst (row input_gate_low), and the same run gives 3.72 mV.
+  The lowest gate after done is -0.038 V worst (row input_gate_low, extracted channel), and calibrated
+  at 2.5 V the channel's worst error is 3.71 mV at ff_hot (`make calibration-level`, extracted channel).
 - **Gates dipped as the plates fell.** With plain switches to vss the plates fell faster than the auto-zero
   path could hold the gates, which dipped to -0.22 V at done. The plates now fall through weak 0.5u/10u
   switches (-21 mV at tt).
