@@ -64,10 +64,11 @@ Verdicts of the same CI run, 2026-12-20: column SIGNOFF PASS, core SIGNOFF PASS,
 
 The project adds its own rows from the design review (loop margins, the column's move at the opening, g's
 headroom, the preamp's output at the latch gates, the comparator's threshold after each kind of decision,
-and every mismatch sample's residual and calibration time), all met, and reports the supply sensitivity,
-supply current and settling into a heavy column as stretch rows without a limit. signoff/crossed.toml
-holds nine crossings of process, supply, temperature and passives with the short benches, and passes. The
-datasheet lists all of them.
+its spread under mismatch and its noise, the lowest preamp input gate after calibration, and every mismatch
+sample's residual and calibration time), and reports the supply sensitivity, supply current and settling
+into a heavy column as stretch rows without a limit. Each drawn block has a configuration of its own with
+DRC, LVS and one or more rows on the block alone. signoff/crossed.toml holds nine crossings of process,
+supply, temperature and passives with the short benches. The datasheet lists all of them.
 
 ![The four drawn blocks of the channel](doc/layout.png)
 
