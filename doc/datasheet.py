@@ -202,7 +202,9 @@ def worst(row, numbers):
     return f"{number(min(numbers))} to {number(max(numbers))}"
 
 
-def source(folder, bench):
+def source(folder, bench, figure=""):
+    if figure == "model.comparator_noise_uv_estimate":
+        return "estimate from .noise, " + source(folder, "preamp_alone").replace(" preamp", " comparator")
     if bench == "model":
         return "model against the " + source(folder, "sweep")
     if bench in BENCH_LEAVES:
@@ -240,7 +242,8 @@ def rows_table(folder, config, pending):
             if not any(cells):
                 raise DatasheetError(f"row {row['name']} has no value in {folder}")
         about = row.get("about", "")
-        lines.append([f"{row['name']}: {about}" if about else row["name"], limit(row), *cells, source(folder, bench)])
+        lines.append([f"{row['name']}: {about}" if about else row["name"], limit(row), *cells,
+                      source(folder, bench, row["figure"])])
     return table(["row", "limit", *corners, "source"], lines)
 
 
@@ -387,7 +390,7 @@ def results_markdown(runs):
                 raise DatasheetError(f"row {row['name']} has no value in {folder}")
             cells = [worst(row, found[corner]) if corner in found else "" for corner in corners]
             lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells)
-                         + f" | {source(folder, row['figure'].split('.')[0])} |")
+                         + f" | {source(folder, row['figure'].split('.')[0], row['figure'])} |")
     names = ("column",) + BLOCKS + ("crossed",)
     stamps = [verdict(Path(runs) / name) for name in names]
     lines += ["", "Verdicts of the same CI run, " + f"{stamps[0][1]:%Y-%m-%d}: "

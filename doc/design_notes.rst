@@ -824,7 +824,7 @@ Calibration level
   loop had not recovered from the release by 0.45 us. The residual rows read slot 7, so the recorded
   calibration at 0.5 V ends 1.15 steps off at ff_hot, over the one step that the residual row of the
   channel allows, while the same channel is 0.2 steps off from slot 8 on. The channel calibrated at
-  1.5 V reads 0.04 to 0.54 steps in slot 7 (CI run). On the comparator alone (hand run at ff_hot, schematic)
+  1.5 V reads 0.22 to 0.54 steps in slot 7 (CI run of 06bcbf6). On the comparator alone (hand run at ff_hot, schematic)
   in dips by 52 mV 28 ns after en falls and recovers by 0.38 us, and the bias lines are back within 0.2 mV
   by then, so the disturbance reaches g by a path that the hand run does not show. A slower pull-up of
   az_on (XMonk 0.5u/40u) left the dip of in unchanged and drove the gates to -0.59 V, so it was not
@@ -843,8 +843,8 @@ CI time
   under load), and a bisection trial of the threshold benches 10 to 13 CPU-seconds. Hand runs of two slots
   put most of it in the preamp: 58 s with it, 33 s with its outputs stood in by sources, 50 s with the
   first cut's preamp. Neither KLU (slower) nor method=trap (5% faster) helped. The calibration-level benches
-  left CI for a make target. The whole clean-clone run still takes more than 30 minutes on 8 cores here
-  (README, Simulation time). Not fixed.
+  left CI for a make target. The whole clean-clone run of 06bcbf6 still took 41.8 minutes on 8 cores here
+  (278 CPU-minutes, README). Not fixed.
 
 Latch layout
 ~~~~~~~~~~~~

@@ -136,6 +136,8 @@ def test_source_of_the_whole_channel_extracted(tmp_path):
     assert datasheet.source(tmp_path, "channel") == "extracted channel"
     assert datasheet.source(tmp_path, "model") == "model against the extracted channel"
     assert datasheet.source(tmp_path, "threshold") == "extracted comparator and bias"
+    noise = datasheet.source(tmp_path, "model", "model.comparator_noise_uv_estimate")
+    assert noise == "estimate from .noise, extracted comparator"
 
 
 def test_source_names_the_leaves_that_are_drawn(tmp_path):

@@ -37,28 +37,42 @@ is a row that the specification holds at tt alone.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| error | at most 5 mV | 1.41 | 1.16 | 2.05 | extracted core |
-| settle | at most 2.5 us | 1.28 | 1.24 | 1.36 | extracted core |
-| settle_stretch | at most 1.5 us (stretch) | 1.28 | 1.24 | 1.36 | extracted core |
-| cal_slots | at most 8 slots | 7 | 7 | 7 | extracted core |
-| cal_residual | at most 1 steps | 0.12 | 0.32 | 0.29 | extracted core |
-| power | at most 150 uW | 70.8 |  |  | extracted core |
-| function_tt | at most 5 mV | 1.41 |  |  | extracted core |
-| function | at most 5 mV | 1.41 | 1.12 | 2.03 | extracted core |
-| offset_sigma | at most 2 mV | 0.35 |  |  | extracted core |
-| offset_sigma_stretch | at most 0.8 mV (stretch) | 0.35 |  |  | extracted core |
-| offset_sigma_untrimmed | reported | 0.33 |  |  | extracted core |
-| phase_margin | at least 50 deg | 92.2 | 92.3 | 92.0 | extracted core |
-| preamp_phase_margin | at least 50 deg | 94.5 | 96.2 | 93.7 | schematic |
-| model | at most 1 mV | 0.26 | 0.26 | 0.30 | model against the extracted core |
+| error | at most 5 mV | 1.45 | 1.17 | 2.10 | extracted channel |
+| settle | at most 2.5 us | 1.28 | 1.24 | 1.37 | extracted channel |
+| settle_stretch | at most 1.5 us (stretch) | 1.28 | 1.24 | 1.37 | extracted channel |
+| cal_slots | at most 8 slots | 7 | 7 | 7 | extracted channel |
+| cal_residual | at most 1 steps | 0.22 | 0.24 | 0.54 | extracted channel |
+| power | at most 150 uW | 70.8 |  |  | extracted channel |
+| function_tt | at most 5 mV | 1.45 |  |  | extracted channel |
+| function | at most 5 mV | 1.45 | 1.10 | 2.08 | extracted channel |
+| offset_sigma | at most 2 mV | 0.33 |  |  | extracted channel |
+| offset_sigma_stretch | at most 0.8 mV (stretch) | 0.33 |  |  | extracted channel |
+| offset_sigma_untrimmed | reported | 0.41 |  |  | extracted channel |
+| phase_margin | at least 50 deg | 92.2 | 92.3 | 92.1 | extracted core and bias |
+| preamp_phase_margin | at least 50 deg | 104 | 113 | 100 | extracted comparator and bias |
+| model | at most 1 mV | 0.29 | 0.26 | 0.31 | model against the extracted channel |
 | logic_bench | at most 0 failures | 0 |  |  | RTL in Icarus |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL in Icarus |
 | logic_setup | at least 0 ns | 99.2 |  |  | routed logic, OpenROAD and OpenSTA |
 | logic_hold | at least 0 ns | 0.13 |  |  | routed logic, OpenROAD and OpenSTA |
 | logic_routed | at most 0 violations | 0 |  |  | routed logic, OpenROAD and OpenSTA |
-| core_untrimmed_error | at most 10 mV | 1.67 | 1.33 | 5.91 | extracted core |
+| input_gate_low | at least -0.3 V | -0.038 | -0.017 | -0.034 | extracted channel |
+| cmp_out_peak_start | at most 1.32 V | 1.05 | 1.09 | 1.01 | extracted comparator and bias |
+| threshold_sigma | at most 0.1 mV | 0.034 |  |  | extracted comparator and bias |
+| comparator_noise | at most 100 uV | 65.1 | 57.9 | 74.6 | estimate from .noise, extracted comparator |
+| core_untrimmed_error | at most 10 mV | 1.68 | 1.32 | 6.61 | extracted core |
+| preamp_gain | at least 80 V/V | 101 | 112 | 91.2 | extracted preamp |
+| preamp_strobe_share | at least 80 % | 88.3 | 87.8 | 87.8 | extracted preamp |
+| latch_decision | at most 10 ns | 2.21 | 3.08 | 2.07 | extracted latch |
+| bias_mn_unit | 1.5 to 2.5 uA | 1.67 to 2.03 | 1.63 to 2.04 | 1.69 to 2.00 | extracted bias |
+| bias_tail | 6 to 10 uA | 7.10 to 8.31 | 6.60 to 7.85 | 7.53 to 8.65 | extracted bias |
+| bias_tail_off | at most 10 nA | 0.000 | 0.000 | 0.007 | extracted bias |
+| bias_vcn_level | 0.12 to 0.38 V | 0.21 to 0.25 | 0.28 to 0.33 | 0.15 to 0.18 | extracted bias |
+| bias_vcp_level | 0.12 to 0.38 V | 0.19 to 0.25 | 0.25 to 0.33 | 0.14 to 0.17 | extracted bias |
+| bias_startup | at most 4 us | 1.21 | 1.49 | 0.93 | extracted bias |
+| bias_enable | at most 4 us | 0.18 | 0.21 | 0.15 | extracted bias |
 
-Verdicts of the same CI run, 2026-12-20: column SIGNOFF PASS, core SIGNOFF PASS, crossed SIGNOFF PASS.
+Verdicts of the same CI run, 2026-12-20: column SIGNOFF PASS, core SIGNOFF PASS, cmp_preamp SIGNOFF PASS, cmp_latch SIGNOFF PASS, bias SIGNOFF PASS, crossed SIGNOFF PASS.
 
 <!-- END GENERATED results -->
 
@@ -93,30 +107,35 @@ While designing, one bench at one corner is `signoff sim signoff/column.toml BEN
 
 ## Simulation time
 
-The last CI run of 2026-12-20 on a clean clone (set-up, build, layout, tests and the three whole runs) took
-6.9 minutes on 8 cores, against the 30-minute aim. A 4 us slot of the whole channel with the extracted core
-took 5 to 7 seconds in it (the channel bench, 16 slots in 84 s at tt; an offset sample, 8 slots in 52 s),
-and the model bench 131 s at tt. Earlier CI runs of the same day, before the model, logic and datasheet benches, took 14.4 to 16.5
-minutes on as many cores with 16 to 21 seconds a slot, so the time depends on the host's speed at the time. The model bench takes about two minutes a corner, and the flow about
-one minute on two cores.
+The last CI run of 2026-12-20 on a clean clone of 06bcbf6 (set-up, build, layout, tests and the six whole
+runs) took 41.8 minutes on 8 cores and 278 CPU-minutes, over the 30-minute aim. The whole column run took
+30 of those minutes. With the whole channel extracted, a 4 us slot of the channel costs about 27 CPU-seconds
+on this host (the channel bench, 16 slots in about 430 s a corner) and a calibration slot with the comparator
+active about 36 (an offset sample, 8 slots in 288 s). A bisection trial of the threshold benches (two
+slots of the comparator and bias) costs 11 to 13 CPU-seconds, so the three-approach bench takes about 260 s
+a corner and a threshold_spread sample about 93 s. The offset bench's 20 samples (5,750 CPU-seconds), the
+model bench (2,263) and the crossed threshold runs (2,094) are the largest items. The same host ran the
+first cut's channel bench at 13 seconds a slot, and the earlier CI runs of the same day took 6.9 to 22.7
+minutes (158 CPU-minutes on the slower host), so the time depends on the host. `make calibration-level`,
+which is not part of CI, took 7.5 minutes on 8 cores.
 
 ## Error budget
 
-The budget of the end-of-slot error (limit 5 mV, every corner) against the last whole run on the extracted
-core and the model of the same run.
+The budget of the end-of-slot error (limit 5 mV, every corner) against the CI run named in Simulation time,
+on the extracted channel, and the model of the same run.
 
 | source | budget | last whole run |
 |---|---|---|
-| trim quantisation, half a step at ff_hot | 0.55 mV | step 1.31 mV at ff_hot in the channel bench, so half a step is 0.66 mV; the TopMetal1 over each unit makes the step larger than drawn (1.10 mV drawn, model) |
-| comparator residual after auto-zero, 3 sigma | 0.45 mV | nominal threshold within the threshold bench's 0.06 mV bisection step of zero; random part 0.17 mV sigma (row threshold_sigma, 20 samples) and sampled noise 0.14 to 0.19 mV rms (model, estimate), about 0.7 mV at 3 sigma, over its budget |
-| finite loop gain across 0.5 to 2.5 V | 2.0 mV | model's finite-gain term 0.9, 0.3 and 2.4 mV at 0.5 V at tt, ss_cold and ff_hot; sweep spread 2.2, 2.2 and 3.3 mV |
+| trim quantisation, half a step at ff_hot | 0.55 mV | step 1.31 mV at ff_hot in the channel bench, so half a step is 0.65 mV; the TopMetal1 over each unit makes the step larger than drawn (1.10 mV drawn, model) |
+| comparator residual after auto-zero, 3 sigma | 0.45 mV | nominal threshold within 15 uV of zero at every locked and crossed corner (threshold bench, 23 uV bisection); random part 0.034 mV sigma (row threshold_sigma, 20 samples, extracted comparator) and noise referred to the input 58 to 75 uV rms (row comparator_noise, estimate), 0.25 mV at 3 sigma |
+| finite loop gain across 0.5 to 2.5 V | 2.0 mV | model's finite-gain term 0.6, 0.3 and 2.3 mV at 0.5 V at tt, ss_cold and ff_hot; sweep spread 2.2, 2.2 and 2.9 mV |
 | injection and g-to-o coupling that vary with code | 0.5 mV | inside the sweep spread, which the extracted g-to-az coupling widens |
-| settling left at 3.75 us, droop of g and of the held column, sampled noise of the buffer (estimate) | 0.4 mV | settled to 8 mV by 1.36 us; sampled noise of the buffer 127 to 163 uV rms (model, estimate) |
-| level-dependent injection of SOUT and SFB as they open | 1.1 mV | 0.62 mV at tt (row opening); 0.62 to -0.19 mV from 0.5 to 2.5 V at tt in the model |
-| margin | 0 | the worst error is 2.05 mV, at ff_hot |
+| settling left at 3.75 us, droop of g and of the held column, sampled noise of the buffer (estimate) | 0.4 mV | settled to 8 mV by 1.37 us; sampled noise of the buffer 127 to 162 uV rms (model, estimate) |
+| level-dependent injection of SOUT and SFB as they open | 1.1 mV | 0.60 mV at tt (row opening); 0.60 to -0.18 mV from 0.5 to 2.5 V at tt in the model |
+| margin | 0 | the worst error is 2.10 mV, at ff_hot |
 
-The budget's lines overrun in the trim quantisation, the comparator's random part and the spread over the
-level, but the measured error keeps 2.9 mV of margin to the limit at the worst corner.
+The budget's lines overrun in the trim quantisation and the spread over the level, but the measured error
+keeps 2.9 mV of margin to the limit at the worst corner. The comparator is now within its line.
 
 ## Repository
 
