@@ -107,8 +107,9 @@ While designing, one bench at one corner is `signoff sim signoff/column.toml BEN
 
 ## Simulation time
 
-The last CI run of 2026-12-20 on a clean clone of 06bcbf6 (set-up, build, layout, tests and the six whole
-runs) took 41.8 minutes on 8 cores and 278 CPU-minutes, over the 30-minute aim. The whole column run took
+The last CI run of 2026-12-20, on a clean clone of 93109dc (set-up, build, layout, tests and the six whole
+runs), took 35.6 minutes on 8 cores and 237 CPU-minutes, over the 30-minute aim. The run of 06bcbf6 that
+the tables come from gave the same figures in 41.8 minutes and 278 CPU-minutes on the same host. The whole column run took
 30 of those minutes. With the whole channel extracted, a 4 us slot of the channel costs about 27 CPU-seconds
 on this host (the channel bench, 16 slots in about 430 s a corner) and a calibration slot with the comparator
 active about 36 (an offset sample, 8 slots in 288 s). A bisection trial of the threshold benches (two
