@@ -184,9 +184,10 @@ is a 4 pF cap_cmim capacitor (four 1 pF plates in common centroid with the other
 is switched between in and out, and whose top plate drives a gate of the first stage. The preamplifier has
 two stages, a low-gain first stage with diode loads and a second stage with diode loads and a 0.92 cross
 pair, and one auto-zero loop closes around both while cmp_az is high. The offsets of both stages and of the
-latch are then divided by the loop gain of about 100. In the comparing state the gain from in to the latch
-inputs is about 100 with an output time constant of about 60 ns, so about 5% of a step of the column that
-arrives when ph_f falls is still missing at the strobe 180 ns later.
+latch are then divided by the loop gain of about 100 (preamp bench, 40 dB, schematic). In the comparing
+state the gain from in to the latch inputs is 91 to 112 and 88% of a step of the column that arrives when
+ph_f falls has reached the latch inputs at the strobe 180 ns later (rows preamp_gain and
+preamp_strobe_share of the extracted preamp). The output time constant is about 60 ns (schematic).
 
 Once done is high, en turns both tails off and the comparator holds a fixed state until the next reset.
 Both plates are switched off in and pulled to vss through weak switches, the auto-zero switches are held

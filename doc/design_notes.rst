@@ -881,6 +881,14 @@ Bias layout
 - **Equal narrow fingers rejected.** A 12u/1u device drawn as twelve 1 um fingers carried 57% more current
   at 2 uA than one 12 um finger (hand run at tt). The mirror units keep the finger widths of the devices
   they feed (12 um for MN and MNB, 2 um for the preamp's tail units), with equal length and end dummies.
+- **Limits of the mirror rows.** The rows on the MN unit current and the preamp tail were first drafted at
+  +-20% of their sizing currents. The mismatch samples of the drawn bias reached 1.63 uA on the MN unit
+  (-18%), and the rows were set at +-25% before they landed, with the reason in their about text. The
+  mirror mismatch itself (4 to 5% sigma, mostly the reference unit and the small PMOS diodes) is not
+  reduced.
+- **Layout procedures written four times.** Each layout script carries its own copy of the same drawing
+  procedures (rect, wire, via, device_cell, put and the like), so that each block's script stands alone.
+  The copies are alike but not shared, and a fix to one must be made in all four. Not changed.
 - **rhigh layers.** Magic writes rhigh without nSD and EXTBlock, and the deck then did not see valid
   resistors (Rhi.b, Rhi.c, Rhi.e). layout/bias.tcl adds both layers over each resistor body after the GDS
   is written.
