@@ -1,7 +1,7 @@
 RTL := rtl/trim_sar_cosim.v rtl/trim_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout channel logic flow plots datasheet linearity calibration calibration-level test check clean
+.PHONY: all setup layout channel logic flow whole-runs model-run level-record plots datasheet linearity calibration calibration-level test check clean
 
 all: build/trim_sar.so
 
@@ -18,6 +18,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := core cmp_preamp cmp_latch bias
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
+# The GDS files that a configuration simulates, as named by its layout keys
+layouts_of = $(shell sed -n 's/^layout *= *"\(build\/layout\/[a-z_0-9]*\.gds\)".*/\1/p' $(1))
+
 layout: $(LAYOUTS)
 
 # Each script draws one block and prints its size as "BLOCK: W x H um"
@@ -32,7 +35,7 @@ build/layout/%.gds: layout/%.tcl
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-channel: all
+channel: all $(call layouts_of,signoff/column.toml)
 	signoff sim signoff/column.toml channel --corner tt
 
 # Icarus bench and reset test of trim_sar, and its place and route, each held to its rows
@@ -47,14 +50,25 @@ flow:
 # Plots and figure tables from the whole runs of the last `make check`, and the 256-code record from the
 # model parameters of the same run
 RUNS := build/signoff
+WHOLE_RUNS := $(patsubst signoff/%.toml,$(RUNS)/%/report.json,$(CONFIGS))
 
-plots:
+# Targets that read the whole runs stop at once when there are none
+whole-runs:
+	@for report in $(WHOLE_RUNS); do \
+		test -f $$report || { echo "no whole run $$report: run 'make setup check' first"; exit 1; }; \
+	done
+
+plots: whole-runs $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 	$(MAKE) linearity calibration MODEL_RUN=$(RUNS)/column
 	python3 doc/plots.py --channel $(RUNS)/column --corners $(RUNS)/column --model $(RUNS)/column \
 		--linearity build/records --out doc
 	python3 doc/plot_layout.py doc/layout.png $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 
-datasheet: plots
+level-record:
+	@test -f build/records/calibration_level/report.json \
+		|| { echo "no record in build/records/calibration_level: run 'make calibration-level' first"; exit 1; }
+
+datasheet: whole-runs level-record plots
 	python3 doc/datasheet.py $(RUNS)
 
 # RECORDS FROM THE MODEL
@@ -62,15 +76,19 @@ datasheet: plots
 # from the whole column run of the last `make check`. A failed corner is recorded as such.
 MODEL_RUN ?= build/signoff/column
 
-linearity:
+model-run:
+	@test -f $(MODEL_RUN)/report.json \
+		|| { echo "no whole column run in $(MODEL_RUN): run 'make setup check' first"; exit 1; }
+
+linearity: model-run
 	python3 model/records.py linearity $(MODEL_RUN)
 
-calibration:
+calibration: model-run
 	python3 model/records.py calibration $(MODEL_RUN)
 
 # The channel calibrated at 0.5 V and at 2.5 V, then the channel bench's steps, at every corner. A verdict
 # of FAIL is recorded like a pass; only a run that could not be judged stops make.
-calibration-level: all layout
+calibration-level: all $(call layouts_of,benches/calibration_level.toml)
 	status=0; signoff run benches/calibration_level.toml --out build/records/calibration_level || status=$$?; \
 	if [ $$status -gt 1 ]; then exit $$status; fi
 

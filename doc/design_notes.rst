@@ -135,6 +135,14 @@ Benches and logic
 - **Threshold bench operating point.** The preamp's input gates have no DC path, and the first operating
   point of the threshold bench failed in gmin and source stepping and fell back to a transient start. The
   deck sets rshunt to 1 TOhm, as the loop bench does.
+- **Channel target on a fresh clone.** Once the core was drawn, column.toml read every leaf from
+  build/layout, but `make channel` still depended on the co-simulation library alone. On a fresh clone
+  `make setup channel` stopped after 38 s with no figure ("there is no file build/layout/core.gds"), and
+  `make check` hid it because it draws the layouts first. The channel and calibration-level targets now
+  depend on every GDS named by their configuration's layout keys, and the records and the datasheet stop at
+  once, naming the command to run first, when the whole runs they read are missing. tests/test_make.py
+  runs `make -n setup channel` on a copy of the tracked files and fails when a layout or the library would
+  not be built.
 - **Loop bench operating point.** After the vbp sink was corrected, the first operating point of the loop
   bench (sampling state) failed at tt in gmin and source stepping, although the core does not use vbp. The
   bench now gives g and o a nodeset at their sampled level (vdd - 0.6 V), and all three corners converge.

@@ -93,15 +93,17 @@ OpenROAD with its flow scripts in FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, 
 `signoff`, which judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-| command | what it does |
-|---|---|
-| `make setup channel` | installs the Python packages, builds trim_sar for co-simulation and runs the channel bench at tt, printing its figures |
-| `make setup check` | the same set-up, then the layout, the pytest tests, `signoff run` on each configuration in signoff/ (column, core, crossed), and the pending list; fails on SIGNOFF FAIL or ERROR. CI (.ci/run) calls it |
-| `make datasheet` | after `make check`: the model's records, the plots and the datasheet's tables, from that run |
-| `make linearity`, `make calibration` | the model's records of all 256 codes and of 1000 drawn channels, from the last whole run, in build/records |
-| `make calibration-level` | the channel calibrated at 0.5 V and at 2.5 V at every corner (benches/calibration_level.toml), recorded in build/records/calibration_level; too long for CI |
-| `make layout` | draws every block that has a script in layout/ in Magic and writes build/layout/BLOCK.gds |
-| `make logic`, `make flow` | the logic bench and reset test in Icarus, and the OpenROAD flow of trim_sar |
+| command | needs first | what it does |
+|---|---|---|
+| `make setup channel` | nothing | installs the Python packages, builds trim_sar for co-simulation, draws the four leaves and runs the channel bench at tt, printing its figures |
+| `make setup check` | nothing | the same set-up, then the layout, the pytest tests, `signoff run` on each configuration in signoff/, and the pending list; fails on SIGNOFF FAIL or ERROR. CI (.ci/run) calls it |
+| `make layout` | nothing | draws every block that has a script in layout/ in Magic and writes build/layout/BLOCK.gds |
+| `make logic`, `make flow` | `make setup` | the logic bench and reset test in Icarus, and the OpenROAD flow of trim_sar |
+| `make calibration-level` | `make setup` | builds trim_sar and the layouts, then calibrates the channel at 0.5 V and at 2.5 V at every corner (benches/calibration_level.toml), recorded in build/records/calibration_level; too long for CI |
+| `make linearity`, `make calibration` | `make setup check` | the model's records of all 256 codes and of 1000 drawn channels, from the last whole column run, in build/records |
+| `make datasheet` | `make setup check` and `make calibration-level` | the model's records, the plots and the datasheet's tables, from those runs |
+
+A target that reads runs it does not make stops at once and names the command to run first.
 
 While designing, one bench at one corner is `signoff sim signoff/column.toml BENCH --corner tt`.
 
