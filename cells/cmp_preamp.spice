@@ -6,16 +6,26 @@ XMazn az_b cmp_az vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMselp sel_b cmp_sel vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMseln sel_b cmp_sel vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* HOLD AFTER CALIBRATION
-* en is a vddl-level signal, so the inverter is ratioed against a long, weak pull-up.
-XMhp hold vss vdd vdd sg13_hv_pmos w=0.5u l=20u
+* RELEASE AFTER CALIBRATION
+* en is a vddl-level signal, so XMrn and XMhn are ratioed against long, weak pull-ups. rel opens the in
+* switches within 50 ns of the fall of en, because the preamp's bias turns off with en and its settling
+* would otherwise reach in through the plates while the buffer samples. hold closes the vss switches and
+* the clamps only after cmp_az rises, inside ph_f, when in no longer reaches the buffer. The keeper holds
+* hold high after cmp_az falls, until en rises again.
+XMrp rel vss vdd vdd sg13_hv_pmos w=0.5u l=20u          $ as XMhp, fast on this light node
+XMrn rel en vss vss sg13_hv_nmos w=4u l=0.45u
+XMrbp rel_b rel vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMrbn rel_b rel vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMhp hold az_b vdd vdd sg13_hv_pmos w=0.5u l=20u
+XMhk hold hold_b vdd vdd sg13_hv_pmos w=0.5u l=20u      $ keeper, as weak as XMhp so that XMhn resets through both
 XMhn hold en vss vss sg13_hv_nmos w=4u l=0.45u
 XMhbp hold_b hold vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMhbn hold_b hold vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * PLATE A SELECTION
 * sel_on puts plate A on out and a_on puts it on in. a_on also waits for sel_on to fall, so plate A
-* never joins in to out. Both are low while hold is high, when both plates sit on vss.
+* never joins in to out. sel_on is low while hold is high, when both plates sit on vss, and a_on is low
+* from the rise of rel on.
 XMgate_pa sel_stack sel_b vdd vdd sg13_hv_pmos w=2u l=0.4u
 XMgate_pb sel_on hold sel_stack vdd sg13_hv_pmos w=2u l=0.4u
 XMgate_na sel_on sel_b vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -24,10 +34,10 @@ XMoffp sel_off sel_on vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMoffn sel_off sel_on vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMnor_pa a_stack cmp_sel vdd vdd sg13_hv_pmos w=3u l=0.4u
 XMnor_pb a_stack2 sel_on a_stack vdd sg13_hv_pmos w=3u l=0.4u
-XMnor_pc a_on hold a_stack2 vdd sg13_hv_pmos w=3u l=0.4u
+XMnor_pc a_on rel a_stack2 vdd sg13_hv_pmos w=3u l=0.4u
 XMnor_na a_on cmp_sel vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMnor_nb a_on sel_on vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMnor_nc a_on hold vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMnor_nc a_on rel vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMaoffp a_off a_on vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMaoffn a_off a_on vss vss sg13_hv_nmos w=0.5u l=0.45u
 
@@ -35,12 +45,14 @@ XMaoffn a_off a_on vss vss sg13_hv_nmos w=0.5u l=0.45u
 * The gates can sit far from the outputs when auto-zero starts (after power-up or an overload), and a fast
 * switch would share the input capacitors' charge with the outputs at once. az_on rises in about 500 ns
 * so the diode loads take that charge as it comes. It falls fast, so the end of auto-zero keeps its timing.
-* While hold is high az_on stays high, with the tails off, so the gates follow the clamped outputs.
+* From the rise of rel on az_on stays high, with the tails off, so the gates follow the outputs while
+* the plates float and the clamped outputs once hold is high. Floating gates follow the first tail down
+* and would leave the plates below vss when hold pulls them down.
 XMons az_source vbp vdd vdd sg13_hv_pmos w=2u l=2u      $ one mirror unit, 2 uA
 XMonp az_on az_b az_source vdd sg13_hv_pmos w=1u l=0.4u
 XMonn az_on az_b az_stack vss sg13_hv_nmos w=2u l=0.45u
-XMonh az_stack hold_b vss vss sg13_hv_nmos w=2u l=0.45u
-XMonk az_on hold_b vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMonh az_stack rel_b vss vss sg13_hv_nmos w=2u l=0.45u
+XMonk az_on rel_b vdd vdd sg13_hv_pmos w=1u l=0.4u
 XCon az_on vss cap_cmim w=14u l=14u                     $ 300 fF, 2 uA ramps it in 500 ns
 XMoffazp az_off az_on vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMoffazn az_off az_on vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -54,8 +66,8 @@ XMaz pa hold vss vss sg13_hv_nmos w=0.5u l=10u          $ weak, so the closed au
 
 * PLATE B, ON IN OR ON VSS
 * The in switch of plate B matches plate A's, so a move of in reaches both gates alike.
-XMbin pb hold_b in vss sg13_hv_nmos w=1u l=0.45u
-XMbip pb hold in vdd sg13_hv_pmos w=2u l=0.4u
+XMbin pb rel_b in vss sg13_hv_nmos w=1u l=0.45u
+XMbip pb rel in vdd sg13_hv_pmos w=2u l=0.4u
 XMbz pb hold vss vss sg13_hv_nmos w=0.5u l=10u
 
 * INPUT CAPACITORS

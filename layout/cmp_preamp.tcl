@@ -156,17 +156,17 @@ proc mos {row name kind sizename drain gate source} {
 set row_order {logic_n logic_p plate_n plate_p tail load switch first second}
 set row_spec {
     logic_n {tie p supply vss tallest 4
-             gate_tracks {cmp_az cmp_sel en hold sel_b sel_on a_on az_b hold_b az_on}
-             sd_tracks {vss az_b sel_b hold hold_b sel_on sel_off a_on a_off az_stack az_on az_off}}
+             gate_tracks {cmp_az cmp_sel en rel hold sel_b sel_on a_on az_b rel_b az_on}
+             sd_tracks {vss az_b sel_b rel rel_b hold hold_b sel_on sel_off a_on a_off az_stack az_on az_off}}
     logic_p {tie n supply vdd tallest 3
-             gate_tracks {cmp_az cmp_sel vss hold sel_b sel_on a_on az_b hold_b az_on}
-             sd_tracks {vdd az_b sel_b hold hold_b sel_stack sel_on sel_off a_stack a_stack2 a_on a_off
-                        az_source az_on az_off}}
+             gate_tracks {cmp_az cmp_sel vss rel hold sel_b sel_on a_on az_b hold_b rel_b az_on}
+             sd_tracks {vdd az_b sel_b rel rel_b hold hold_b sel_stack sel_on sel_off a_stack a_stack2 a_on
+                        a_off az_source az_on az_off}}
     plate_n {tie p supply vss tallest 1
-             gate_tracks {a_on hold_b sel_on hold}
+             gate_tracks {a_on rel_b sel_on hold}
              sd_tracks {vss in pa pb out}}
     plate_p {tie n supply vdd tallest 2
-             gate_tracks {a_off hold sel_off}
+             gate_tracks {a_off rel sel_off}
              sd_tracks {vdd in pa pb out}}
     tail    {tie n supply vdd tallest 2
              gate_tracks {vdd vbp}
@@ -214,9 +214,11 @@ foreach row $row_order {
 }
 set transistor_top $level
 
-# PHASE INVERTERS, HOLD AND SWITCH DRIVERS
+# PHASE INVERTERS, RELEASE AND SWITCH DRIVERS
 mos logic_n XMazn hv_nmos inv_n az_b cmp_az vss
 mos logic_n XMseln hv_nmos inv_n sel_b cmp_sel vss
+mos logic_n XMrn hv_nmos hold_n rel en vss
+mos logic_n XMrbn hv_nmos inv_n rel_b rel vss
 mos logic_n XMhn hv_nmos hold_n hold en vss
 mos logic_n XMhbn hv_nmos inv_n hold_b hold vss
 mos logic_n XMgate_na hv_nmos inv_n sel_on sel_b vss
@@ -224,37 +226,40 @@ mos logic_n XMgate_nb hv_nmos inv_n sel_on hold vss
 mos logic_n XMoffn hv_nmos inv_n sel_off sel_on vss
 mos logic_n XMnor_na hv_nmos inv_n a_on cmp_sel vss
 mos logic_n XMnor_nb hv_nmos inv_n a_on sel_on vss
-mos logic_n XMnor_nc hv_nmos inv_n a_on hold vss
+mos logic_n XMnor_nc hv_nmos inv_n a_on rel vss
 mos logic_n XMaoffn hv_nmos inv_n a_off a_on vss
 mos logic_n XMonn hv_nmos ramp_n az_on az_b az_stack
-mos logic_n XMonh hv_nmos ramp_n az_stack hold_b vss
+mos logic_n XMonh hv_nmos ramp_n az_stack rel_b vss
 mos logic_n XMoffazn hv_nmos inv_n az_off az_on vss
 
 mos logic_p XMazp hv_pmos inv_p az_b cmp_az vdd
 mos logic_p XMselp hv_pmos inv_p sel_b cmp_sel vdd
-mos logic_p XMhp hv_pmos hold_pull hold vss vdd
+mos logic_p XMrp hv_pmos hold_pull rel vss vdd
+mos logic_p XMrbp hv_pmos inv_p rel_b rel vdd
+mos logic_p XMhp hv_pmos hold_pull hold az_b vdd
+mos logic_p XMhk hv_pmos hold_pull hold hold_b vdd
 mos logic_p XMhbp hv_pmos inv_p hold_b hold vdd
 mos logic_p XMgate_pa hv_pmos gate_p sel_stack sel_b vdd
 mos logic_p XMgate_pb hv_pmos gate_p sel_on hold sel_stack
 mos logic_p XMoffp hv_pmos inv_p sel_off sel_on vdd
 mos logic_p XMnor_pa hv_pmos nor_p a_stack cmp_sel vdd
 mos logic_p XMnor_pb hv_pmos nor_p a_stack2 sel_on a_stack
-mos logic_p XMnor_pc hv_pmos nor_p a_on hold a_stack2
+mos logic_p XMnor_pc hv_pmos nor_p a_on rel a_stack2
 mos logic_p XMaoffp hv_pmos inv_p a_off a_on vdd
 mos logic_p XMonp hv_pmos ramp_p az_on az_b az_source
-mos logic_p XMonk hv_pmos ramp_p az_on hold_b vdd
+mos logic_p XMonk hv_pmos ramp_p az_on rel_b vdd
 mos logic_p XMoffazp hv_pmos inv_p az_off az_on vdd
 
 # PLATE SWITCHES
 # The in switches of both plates stand side by side.
 mos plate_n XMain hv_nmos switch_n pa a_on in
-mos plate_n XMbin hv_nmos switch_n pb hold_b in
+mos plate_n XMbin hv_nmos switch_n pb rel_b in
 mos plate_n XMaon hv_nmos switch_n pa sel_on out
 mos plate_n XMaz hv_nmos plate_reset pa hold vss
 mos plate_n XMbz hv_nmos plate_reset pb hold vss
 
 mos plate_p XMaip hv_pmos switch_p pa a_off in
-mos plate_p XMbip hv_pmos switch_p pb hold in
+mos plate_p XMbip hv_pmos switch_p pb rel in
 mos plate_p XMaop hv_pmos switch_p pa sel_off out
 
 # TAIL MIRROR
@@ -341,7 +346,7 @@ foreach row $row_order {
 # about ga and gb, so that each net's neighbours are its partner's mirrored. The nets that switch
 # stand farthest out.
 set field_order {outp - - fn - ga gb - fp - - outn - azn azp - tail1 tail2 - in - pa pb - out - vss vdd vbp
-    az_source - hold hold_b az_on az_off sel_on sel_off a_on a_off sel_b az_b cmp_az cmp_sel en}
+    az_source - rel rel_b hold hold_b az_on az_off sel_on sel_off a_on a_off sel_b az_b cmp_az cmp_sel en}
 set spine_x [dict create]
 set k 0
 foreach net $field_order {
@@ -552,7 +557,7 @@ foreach net [dict keys $spine_x] {
 
 # PORTS AND PROBED NETS
 set ports {vdd vss in out cmp_az cmp_sel en vbp outp outn azp azn}
-set probed {ga gb pa pb fn fp}
+set probed {ga gb pa pb fn fp rel hold hold_b}
 set index 1
 foreach net [concat $ports $probed] {
     set x [dict get $spine_x $net]
