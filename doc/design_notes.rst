@@ -825,19 +825,96 @@ Calibration level
   ss_cold and ff_hot, and calibrated at 2.5 V 1.90, 2.12 and 3.71 mV (`make calibration-level` on the
   extracted channel, 2026-12-20). Both are inside the 5 mV limit at every corner. The two benches cost
   2,100 CPU-seconds on this host, so they are a recorded make target and not part of CI.
-- **Slot 7 disturbed by the release of the comparator (open).** done rises at 0.1 us of slot 7, while the
-  buffer samples, and the comparator's release then moves the sampled charge on g. Slot 7 ends 0.6 to
-  1.3 mV below slot 8 at the same code. At ff_hot, calibrated at
-  0.5 V, g sat 0.5 mV higher than in slot 8 as SAZ opened, and 8.9 mV higher at 0.3 us, so the sampling
-  loop had not recovered from the release by 0.45 us. The residual rows read slot 7, so the recorded
-  calibration at 0.5 V ends 1.15 steps off at ff_hot, over the one step that the residual row of the
-  channel allows, while the same channel is 0.2 steps off from slot 8 on. The channel calibrated at
-  1.5 V reads 0.22 to 0.54 steps in slot 7 (CI run of 06bcbf6). On the comparator alone (hand run at ff_hot, schematic)
-  in dips by 52 mV 28 ns after en falls and recovers by 0.38 us, and the bias lines are back within 0.2 mV
-  by then, so the disturbance reaches g by a path that the hand run does not show. A slower pull-up of
-  az_on (XMonk 0.5u/40u) left the dip of in unchanged and drove the gates to -0.59 V, so it was not
-  kept. Releasing the comparator after the sampling phase, or opening the in switches before anything
-  else moves, are the fixes still to try.
+- **Slot 7 disturbed by the release of the comparator.** done rises at 0.1 us of slot 7, while the buffer
+  samples. hold then rose over about 350 ns through its ratioed pull-up, and the weak vss switches of both
+  plates conducted while the in switches were still closed. At ff_hot in dipped by 125 mV at 0.21 us
+  through its 10 kOhm source (268 mV calibrated at 0.5 V), g sat 2.9 mV (8.9 mV) above slot 8 at 0.3 us,
+  and slot 7 ended 0.23 mV (1.32 mV) below slot 8 at the same code. The residual rows read slot 7, so the
+  channel calibrated at 0.5 V read 1.149 steps at ff_hot. A slower pull-up of az_on (XMonk 0.5u/40u)
+  had left the dip unchanged and driven the gates to -0.59 V.
+
+  Making hold wait for cmp_az alone (XMhp's gate on az_b and a keeper on hold_b) moved the release to
+  2.0 us, inside ph_f, where a dip of in of 354 mV no longer reached the column. Slot 7 still ended
+  1.34 mV below slot 8 at ff_hot (channel bench, schematic preamp), because the plates stayed on in while
+  the preamp settled after its bias turned off with en. in was 1.0 mV lower than in slot 8 as SAZ opened
+  and took about 2 us to recover. The release now has two steps:
+
+  - A second ratioed inverter of en drives rel. It has the same 0.5u/20u pull-up as hold but only the in
+    switches and one inverter as load, so it reaches half of vdd within 20 ns of the fall of en and opens
+    the in switches of both plates (plate A through the NOR that makes a_on).
+  - hold closes the vss switches and the clamps only when cmp_az rises at 2.0 us, and a 0.5u/20u keeper
+    on hold_b holds it high after cmp_az falls. XMhn still resets hold through both pull-ups, to 2.9 mV
+    at ss_cold (schematic).
+  - The auto-zero switches close on rel instead of hold. Gates that float with their plates follow the
+    first tail down as the bias turns off (pa reached 0.53 V and the gates -0.18 V by 2.0 us), and the
+    vss switches then pulled the gates to -0.49 V at tt (schematic), below the -0.3 V of input_gate_low.
+
+  The figures below are from `signoff sim` runs of 2026-12-20 on the extracted channel. Before the fix
+  the sources of 10c02eb ran through a copy of each deck that also saves in, pa and pb. After the fix
+  they are the channel bench (`signoff/column.toml`), channel_cal_low (`benches/calibration_level.toml`)
+  and the threshold bench. The slot errors are read at the end of each slot, at the final code.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - bench, corner
+       - before
+       - after
+     * - residual_steps
+       - channel, ff_hot
+       - 0.537
+       - 0.034
+     * - residual_steps
+       - channel, tt
+       - 0.225
+       - 0.016
+     * - residual_steps
+       - channel_cal_low, ff_hot
+       - 1.149
+       - 0.097
+     * - slot 7 error, slot 8 error (mV)
+       - channel, ff_hot
+       - -0.702, -0.472
+       - -0.045, -0.474
+     * - slot 7 error, slot 8 error (mV)
+       - channel, tt
+       - -0.265, -0.257
+       - 0.019, -0.259
+     * - slot 7 error, slot 8 error (mV)
+       - channel_cal_low, ff_hot
+       - -1.605, -0.286
+       - 0.136, -0.288
+     * - gate_low_v (V)
+       - channel, ff_hot and tt
+       - -0.034, -0.038
+       - -0.021, -0.020
+     * - cmp_peak_v (V)
+       - channel, ff_hot and tt
+       - 1.004, 1.044
+       - 1.006, 1.044
+     * - error_mv
+       - channel, ff_hot and tt
+       - 2.100, 1.445
+       - 2.100, 1.445
+     * - threshold_cold, _above, _below (mV)
+       - threshold, tt
+       - not run
+       - -0.0001, -0.0002, -0.0005
+
+  The threshold bench was not run on the sources before the fix. The datasheet gives 0.004, 0.004 and
+  0.003 mV at tt from the CI run of 06bcbf6. cal_slots stays 7 in every run, and hold starts low after
+  the cold start. The layout adds five devices to the logic rows and grows the preamp from
+  166.4 x 237.1 um to 167.4 x 241.3 um.
+- **Slot 7 above the calibrated column (open).** After the fix slot 7 ends 0.28 to 0.43 mV above slot 8
+  at the same code (table above), so the residual rows, which read slot 7, look better than the
+  column from slot 8 on. Read at slot 8, the residual is 0.36 step at ff_hot and 0.22 step at tt
+  (channel bench), and 0.21 step calibrated at 0.5 V. The cause is the bias block's response to the fall
+  of en, which reaches the core's bias lines while the buffer samples. With the comparator's input on an
+  ideal 1.5 V source slot 7 still ended 0.48 mV above slot 8, and with the bias block's en held high it
+  ended 0.06 mV above slot 8 (channel bench at ff_hot, schematic preamp, development decks). g was
+  0.12 mV lower than in slot 8 as SAZ opened. Turning the preamp line off after ph_s, or reading the
+  residual rows at slot 8, are the remedies still to weigh.
 - **g above vdd after a cold start at 0.5 V.** Calibrated at 0.5 V at ff_hot, g rose 0.204 V above vdd in
   slot 2, just over the 0.2 V that row g_high holds for the channel calibrated at 1.5 V, because the
   column is still low from power-up when SOUT first joins it. It happens once, before the first decision
