@@ -8,7 +8,7 @@ XMseln sel_b cmp_sel vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * RELEASE AFTER CALIBRATION
 * en is a vddl-level signal, so XMrn and XMhn are ratioed against long, weak pull-ups. rel opens the in
-* switches within 50 ns of the fall of en, because the preamp's bias turns off with en and its settling
+* switches within 100 ns of the fall of en, because the preamp's bias turns off with en and its settling
 * would otherwise reach in through the plates while the buffer samples. hold closes the vss switches and
 * the clamps only after cmp_az rises, inside ph_f, when in no longer reaches the buffer. The keeper holds
 * hold high after cmp_az falls, until en rises again.
@@ -16,7 +16,8 @@ XMrp rel vss vdd vdd sg13_hv_pmos w=0.5u l=20u          $ as XMhp, fast on this 
 XMrn rel en vss vss sg13_hv_nmos w=4u l=0.45u
 XMrbp rel_b rel vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMrbn rel_b rel vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMhp hold az_b vdd vdd sg13_hv_pmos w=0.5u l=20u
+XMhs hold_set az_b vdd vdd sg13_hv_pmos w=0.5u l=0.4u     $ short switch, so az_b injects little charge into hold
+XMhp hold vss hold_set vdd sg13_hv_pmos w=0.5u l=20u
 XMhk hold hold_b vdd vdd sg13_hv_pmos w=0.5u l=20u      $ keeper, as weak as XMhp so that XMhn resets through both
 XMhn hold en vss vss sg13_hv_nmos w=4u l=0.45u
 XMhbp hold_b hold vdd vdd sg13_hv_pmos w=1u l=0.4u

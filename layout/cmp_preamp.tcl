@@ -20,6 +20,7 @@ array set size {
     inv_p       {1 0.4 1}
     inv_n       {0.5 0.45 1}
     hold_pull   {0.5 20 1}
+    hold_switch {0.5 0.4 1}
     hold_n      {4 0.45 1}
     gate_p      {2 0.4 1}
     nor_p       {3 0.4 1}
@@ -160,7 +161,7 @@ set row_spec {
              sd_tracks {vss az_b sel_b rel rel_b hold hold_b sel_on sel_off a_on a_off az_stack az_on az_off}}
     logic_p {tie n supply vdd tallest 3
              gate_tracks {cmp_az cmp_sel vss rel hold sel_b sel_on a_on az_b hold_b rel_b az_on}
-             sd_tracks {vdd az_b sel_b rel rel_b hold hold_b sel_stack sel_on sel_off a_stack a_stack2 a_on
+             sd_tracks {vdd az_b sel_b rel rel_b hold_set hold hold_b sel_stack sel_on sel_off a_stack a_stack2 a_on
                         a_off az_source az_on az_off}}
     plate_n {tie p supply vss tallest 1
              gate_tracks {a_on rel_b sel_on hold}
@@ -236,7 +237,8 @@ mos logic_p XMazp hv_pmos inv_p az_b cmp_az vdd
 mos logic_p XMselp hv_pmos inv_p sel_b cmp_sel vdd
 mos logic_p XMrp hv_pmos hold_pull rel vss vdd
 mos logic_p XMrbp hv_pmos inv_p rel_b rel vdd
-mos logic_p XMhp hv_pmos hold_pull hold az_b vdd
+mos logic_p XMhs hv_pmos hold_switch hold_set az_b vdd
+mos logic_p XMhp hv_pmos hold_pull hold vss hold_set
 mos logic_p XMhk hv_pmos hold_pull hold hold_b vdd
 mos logic_p XMhbp hv_pmos inv_p hold_b hold vdd
 mos logic_p XMgate_pa hv_pmos gate_p sel_stack sel_b vdd
