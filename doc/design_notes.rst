@@ -840,11 +840,14 @@ Calibration level
   and took about 2 us to recover. The release now has two steps:
 
   - A second ratioed inverter of en drives rel. It has the same 0.5u/20u pull-up as hold but only the in
-    switches and one inverter as load, so it reaches half of vdd within 20 ns of the fall of en and opens
-    the in switches of both plates (plate A through the NOR that makes a_on).
+    switches and one inverter as load, so it reaches half of vdd 60 ns after done rises (20 ns on the
+    schematic) and opens the in switches of both plates (plate A through the NOR that makes a_on).
   - hold closes the vss switches and the clamps only when cmp_az rises at 2.0 us, and a 0.5u/20u keeper
-    on hold_b holds it high after cmp_az falls. XMhn still resets hold through both pull-ups, to 2.9 mV
-    at ss_cold (schematic).
+    on hold_b holds it high after cmp_az falls. XMhn still resets hold through both pull-ups, to 2.8 mV
+    at ss_cold (schematic). The 0.5u/20u pull-up keeps its gate on vss behind a 0.5u/0.4u switch on
+    az_b. With the long device's own gate on az_b, its channel charge lifted hold 0.39 V above vdd for
+    600 ns each time cmp_az fell in slots 7 and 8 (ff_hot, extracted). hold still moves by 0.27 V at the
+    edges of cmp_sel in those slots, through 15 fF of wiring to sel_b, and is back within 0.1 V in 70 ns.
   - The auto-zero switches close on rel instead of hold. Gates that float with their plates follow the
     first tail down as the bias turns off (pa reached 0.53 V and the gates -0.18 V by 2.0 us), and the
     vss switches then pulled the gates to -0.49 V at tt (schematic), below the -0.3 V of input_gate_low.
@@ -880,11 +883,11 @@ Calibration level
      * - slot 7 error, slot 8 error (mV)
        - channel, tt
        - -0.265, -0.257
-       - 0.019, -0.259
+       - 0.019, -0.257
      * - slot 7 error, slot 8 error (mV)
        - channel_cal_low, ff_hot
        - -1.605, -0.286
-       - 0.136, -0.288
+       - 0.135, -0.288
      * - gate_low_v (V)
        - channel, ff_hot and tt
        - -0.034, -0.038
@@ -900,12 +903,12 @@ Calibration level
      * - threshold_cold, _above, _below (mV)
        - threshold, tt
        - not run
-       - -0.0001, -0.0002, -0.0005
+       - 0.0010, 0.0010, -0.0011
 
   The threshold bench was not run on the sources before the fix. The datasheet gives 0.004, 0.004 and
   0.003 mV at tt from the CI run of 06bcbf6. cal_slots stays 7 in every run, and hold starts low after
-  the cold start. The layout adds five devices to the logic rows and grows the preamp from
-  166.4 x 237.1 um to 167.4 x 241.3 um.
+  the cold start. The layout adds six devices to the logic rows and grows the preamp from
+  166.4 x 237.1 um to 167.4 x 241.9 um.
 - **Slot 7 above the calibrated column (open).** After the fix slot 7 ends 0.28 to 0.43 mV above slot 8
   at the same code (table above), so the residual rows, which read slot 7, look better than the
   column from slot 8 on. Read at slot 8, the residual is 0.36 step at ff_hot and 0.22 step at tt
