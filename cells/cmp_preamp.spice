@@ -16,7 +16,7 @@ XMrp rel vss vdd vdd sg13_hv_pmos w=0.5u l=20u          $ as XMhp, fast on this 
 XMrn rel en vss vss sg13_hv_nmos w=4u l=0.45u
 XMrbp rel_b rel vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMrbn rel_b rel vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMhs hold_set az_b vdd vdd sg13_hv_pmos w=0.5u l=0.4u     $ short switch, so az_b injects little charge into hold
+XMhs hold_set az_b vdd vdd sg13_hv_pmos w=0.5u l=0.4u   $ short switch, so az_b injects little charge into hold
 XMhp hold vss hold_set vdd sg13_hv_pmos w=0.5u l=20u
 XMhk hold hold_b vdd vdd sg13_hv_pmos w=0.5u l=20u      $ keeper, as weak as XMhp so that XMhn resets through both
 XMhn hold en vss vss sg13_hv_nmos w=4u l=0.45u
@@ -47,8 +47,8 @@ XMaoffn a_off a_on vss vss sg13_hv_nmos w=0.5u l=0.45u
 * switch would share the input capacitors' charge with the outputs at once. az_on rises in about 500 ns
 * so the diode loads take that charge as it comes. It falls fast, so the end of auto-zero keeps its timing.
 * From the rise of rel on az_on stays high, with the tails off, so the gates follow the outputs while
-* the plates float and the clamped outputs once hold is high. Floating gates follow the first tail down
-* and would leave the plates below vss when hold pulls them down.
+* the plates float and the clamped outputs once hold is high. Floating gates would follow the first tail
+* down, and the fall of the plates to vss would then take them below vss.
 XMons az_source vbp vdd vdd sg13_hv_pmos w=2u l=2u      $ one mirror unit, 2 uA
 XMonp az_on az_b az_source vdd sg13_hv_pmos w=1u l=0.4u
 XMonn az_on az_b az_stack vss sg13_hv_nmos w=2u l=0.45u

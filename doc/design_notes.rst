@@ -854,8 +854,8 @@ Calibration level
 
   The figures below are from `signoff sim` runs of 2026-12-20 on the extracted channel. Before the fix
   the sources of 10c02eb ran through a copy of each deck that also saves in, pa and pb. After the fix
-  they are the channel bench (`signoff/column.toml`), channel_cal_low (`benches/calibration_level.toml`)
-  and the threshold bench. The slot errors are read at the end of each slot, at the final code.
+  the sources of 3a38b37 ran the channel bench (`signoff/column.toml`), channel_cal_low
+  (`benches/calibration_level.toml`) and the threshold bench. The slot errors are read at the end of each slot, at the final code.
 
   .. list-table::
      :header-rows: 1
