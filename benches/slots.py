@@ -11,12 +11,11 @@ BEFORE_OPENING = 3.73e-6  # 20 ns before ph_f falls and SOUT and SFB open
 SAZ_OPEN = 0.45e-6
 SETTLE_BAND = 8e-3
 
-CALIBRATION_SLOT = 7  # final code and done high
 STEP_SLOTS = range(8, 17)
 FULL_SCALE_SLOTS = (10, 11, 14)
 POWER_SLOTS = (10, 11)
 SHORTFALL_SLOTS = (11, 12)  # falling full-scale step, then a settled slot at the same level
-OFFSET_SLOT = 8
+HELD_SLOT = 8  # first whole slot after done, with the comparator released
 
 SIGNALS = {
     "channel": ("column", "in_source", "vdd", "vddl", "supply_current", "logic_current", "ph_az", "done",
@@ -133,9 +132,9 @@ def step_mv(wave):
     return abs(slot_error(wave, 2) - slot_error(wave, 3)) / 8 * 1e3
 
 
-def residual_steps(wave, slot=CALIBRATION_SLOT):
-    if done_rise(wave) > slot_start(slot + 1):
-        raise MeasurementError(f"done is still low in slot {slot}")
+def residual_steps(wave, slot=HELD_SLOT):
+    if done_rise(wave) > slot_start(slot):
+        raise MeasurementError(f"done is still low at the start of slot {slot}")
     step = step_mv(wave)
     if step == 0:
         raise MeasurementError("slots 2 and 3 give no trim step")
@@ -185,7 +184,7 @@ def untrimmed_mv(wave):
     return slot_error(wave, 2) * 1e3
 
 
-def offset_mv(wave, slot=OFFSET_SLOT):
+def offset_mv(wave, slot=HELD_SLOT):
     if done_rise(wave) > slot_start(slot):
         raise MeasurementError(f"done is still low at the start of slot {slot}")
     return slot_error(wave, slot) * 1e3

@@ -171,7 +171,7 @@ def test_step_from_slots_two_and_three():
 
 def test_residual_in_steps_either_sign():
     for residual in (0.3e-3, -0.3e-3):
-        wave = make_wave(errors={2: -8.2e-3, 3: -0.2e-3, 7: residual, 8: 5e-3})
+        wave = make_wave(errors={2: -8.2e-3, 3: -0.2e-3, 7: 5e-3, 8: residual})
         assert slots.residual_steps(wave) == pytest.approx(0.3, abs=1e-6)
 
 
@@ -291,7 +291,7 @@ def test_good_file_end_to_end(capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["offset_mv"]) == pytest.approx(0.4, abs=1e-6)
     assert float(printed["untrimmed_mv"]) == pytest.approx(-8.2, abs=1e-6)
-    assert float(printed["residual_steps"]) == pytest.approx(0.3, abs=1e-6)
+    assert float(printed["residual_steps"]) == pytest.approx(0.4, abs=1e-6)
     assert int(printed["cal_slots"]) == 7
     assert int(printed["code"]) == 9
 
