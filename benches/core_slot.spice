@@ -46,7 +46,8 @@ Ccolumn column 0 5p
 .control
 save v(column) v(in_source) v(g) v(vdd)
 * Start from every node at zero, as at power-up
-tran 2n 12u 0 20n uic
+* A 4 ns step limit, since at 20 ns the column drifts about 0.5 mV during the feedback phase.
+tran 2n 12u 0 4n uic
 meas tran column_2 find v(column) at=7.99u
 meas tran column_3 find v(column) at=11.99u
 meas tran g_sampled_3 find v(g) at=8.44u

@@ -11,7 +11,10 @@ Rin in_source in 10k
 .control
 save v(column) v(in_source) v(vddl) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 * Start from every node at zero, as at power-up, instead of an operating point of the unpowered circuit.
-tran 2n 32u 0 20n uic
+* ngspice would lower trtol to 1 for the XSPICE devices. trtol 7 with a 4 ns step limit stays within
+* 0.05 mV of a run at reltol 1e-5 and 2 ns, while a 20 ns limit left the column about 0.5 mV off.
+set xtrtol=7
+tran 2n 32u 0 4n uic
 set wr_singlescale
 set wr_vecnames
 wrdata slots.txt column in_source vddl done trim0 trim1 trim2 trim3 trim4

@@ -909,15 +909,17 @@ Calibration level
   0.003 mV at tt from the CI run of 06bcbf6. cal_slots stays 7 in every run, and hold starts low after
   the cold start. The layout adds six devices to the logic rows and grows the preamp from
   166.4 x 237.1 um to 167.4 x 241.9 um.
-- **Slot 7 above the calibrated column (open).** After the fix slot 7 ends 0.28 to 0.43 mV above slot 8
-  at the same code (table above), so the residual rows, which read slot 7, look better than the
-  column from slot 8 on. Read at slot 8, the residual is 0.36 step at ff_hot and 0.22 step at tt
-  (channel bench), and 0.21 step calibrated at 0.5 V. The cause is the bias block's response to the fall
-  of en, which reaches the core's bias lines while the buffer samples. With the comparator's input on an
-  ideal 1.5 V source slot 7 still ended 0.48 mV above slot 8, and with the bias block's en held high it
-  ended 0.06 mV above slot 8 (channel bench at ff_hot, schematic preamp, development decks). g was
-  0.12 mV lower than in slot 8 as SAZ opened. Turning the preamp line off after ph_s, or reading the
-  residual rows at slot 8, are the remedies still to weigh.
+- **Slot 7 above the calibrated column.** After the fix, and still with the 20 ns step limit, slot 7
+  ended 0.28 to 0.43 mV above slot 8 at the same code (table above), so the residual rows, which read
+  slot 7, looked better than the column from slot 8 on. Read at slot 8, the residual was 0.36 step at
+  ff_hot and 0.22 step at tt (channel bench), and 0.21 step calibrated at 0.5 V. With the comparator's
+  input on an ideal 1.5 V source slot 7 still ended 0.48 mV above slot 8, and with the bias block's en
+  held high it ended 0.06 mV above slot 8 (channel bench at ff_hot, schematic preamp, development decks),
+  so the bias block's response to the fall of en reaches the core's bias lines while the buffer samples.
+  The residual rows now read slot 8, the first whole slot after the release, as the offset rows already
+  did. With the 4 ns step limit (section CI time) slot 7 ends 0.055, -0.094 and 0.048 mV from slot 8 at
+  tt, ff_hot and ss_cold (channel bench on the extracted channel, `signoff sim` of 2026-12-20), so the
+  bias block's share is within 0.1 mV there. It was not traced further.
 - **g above vdd after a cold start at 0.5 V.** Calibrated at 0.5 V at ff_hot, g rose 0.204 V above vdd in
   slot 2, just over the 0.2 V that row g_high holds for the channel calibrated at 1.5 V, because the
   column is still low from power-up when SOUT first joins it. It happens once, before the first decision
@@ -926,6 +928,56 @@ Calibration level
 CI time
 ~~~~~~~
 
+- **Step limit of the slot benches.** A run with reltol 1e-5 and a 2 ns step limit showed the slot
+  benches' old setting (reltol 1e-4, 20 ns, and trtol 1, to which ngspice lowers it for the XSPICE
+  devices) 0.51, 0.62 and 0.61 mV off at tt, ss_cold and ff_hot, nearly the same at every level, and the
+  residual 0.18 and 0.21 step off at tt and ss_cold. At ss_cold the final code differed (16 against 17).
+  The column drifted from the reference during the feedback phase, between about 0.5 and 1.7 us, where
+  the 20 ns limit set the step. A tighter reference (reltol 1e-6, or a 1 ns limit, at tt) moved no figure
+  by more than 0.008 mV or 0.005 step. The slot benches with trim_sar now keep trtol 7 (`set xtrtol=7`)
+  with a 4 ns limit, which lies within 0.042, 0.030 and 0.027 mV and 0.019 step of the reference at tt,
+  ss_cold and ff_hot, at 28,910 timepoints and 79,774 Newton iterations against 28,969 and 86,947 for the
+  old setting (channel bench at tt). Each candidate, with its counts, was run on the channel bench of the
+  extracted channel at the sources of 10c02eb (`signoff sim` of 2026-12-20):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - setting
+       - worst mV difference, tt / ss_cold / ff_hot
+       - Newton iterations at tt
+     * - reltol 1e-4, 20 ns, trtol 1 (old)
+       - 0.514 / 0.621 / 0.608
+       - 86,947
+     * - reltol 1e-5, 20 ns
+       - 0.177 at tt
+       - 154,934
+     * - trtol 7, 20 ns
+       - 0.577 at tt
+       - 54,177
+     * - reltol 1e-4, 2 ns
+       - 0.014 / 0.013 / 0.019
+       - 141,797
+     * - reltol 1e-4, 5 ns
+       - 0.018 / 0.051 / 0.052
+       - 103,904
+     * - trtol 7, 4 ns (now)
+       - 0.042 / 0.030 / 0.027
+       - 79,774
+     * - trtol 7, 5 ns
+       - 0.027 / 0.0495 / 0.037
+       - 73,230
+
+  The peaks in volts (g_high_v, gate_low_v, cmp_peak_v) move by up to 1.65 mV against the reference with
+  trtol 7, and by 0.2 to 0.35 mV with any reltol 1e-4 setting, against limits at least 100 mV away. No
+  setting at reltol 1e-4 holds them within 0.05 mV. The core-alone benches (core_slot, load) and the
+  model's injection deck already ran trtol 7 and now take the same 4 ns limit. They were not run against a
+  reference of their own. The supply-step bench keeps 20 ns, because at 4 ns it stopped on "timestep too
+  small" at the fall of ph_f in slot 5 at tt. Its figures were not run against a reference either. The
+  threshold benches keep 20 ns, since their thresholds lie within 0.0002 mV of a reference at tt
+  (reltol 1e-5, 2 ns). With the 4 ns limit on its injection deck the model bench agrees with the
+  transistors within 0.022 mV at tt, against 0.29 mV before, so the model row prints its figure for
+  signoff as it is (as_printed). Figures of earlier runs in these notes come from the 20 ns setting.
 - **CI over its 30 minutes.** With the whole channel extracted and the two-stage preamp, a calibration slot
   of the channel bench costs about 30 CPU-seconds on this host (the first cut took 13 on the same host
   under load), and a bisection trial of the threshold benches 10 to 13 CPU-seconds. Hand runs of two slots

@@ -276,3 +276,100 @@ to the shared mode, which is not built yet and stands in signoff/pending.
      - Row cmp_out_peak (channel bench, extracted channel, every locked corner) and row
        cmp_out_peak_start (threshold bench: power-up and overloads of either sign, extracted comparator,
        every locked and crossed corner, ss_cold_high included). Row comparator_noise.
+
+Review of the drawn channel as built
+------------------------------------
+
+The landed channel, with all four leaves drawn and extracted, was read against the specification and its
+own figures: a clean-clone CI run, runs of the extracted channel outside CI and probes of the channel
+bench's waveforms at ff_hot. Findings 25 to 27 belong to the margins work, which is not built yet and
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 23
+     - The comparator was released in slot 7 while the buffer sampled. The vss switches of both plates
+       conducted while the in switches were still closed, in dipped through its 10 kOhm source, and slot 7
+       ended 0.2 to 1.3 mV below slot 8. Calibrated at 0.5 V the residual read 1.15 steps at ff_hot.
+     - major
+     - The release has two steps in cmp_preamp. rel opens the in switches within 60 ns of the fall of en,
+       and hold closes the vss switches and the clamps only when cmp_az rises at 2.0 us, inside ph_f. The
+       residual rows read slot 8, the first whole slot after the release. Slot 7 still ends 0.3 to 0.4 mV
+       above slot 8 through the bias block's response to en while the buffer samples (design notes).
+     - Rows cal_residual, offset_residual and input_gate_low of signoff/column.toml, and the recorded
+       `make calibration-level` at 0.5 V and 2.5 V.
+   * - 24
+     - CI cost 172 to 278 CPU-minutes on the hosts seen, over the 200 that a 2-core machine can give it
+       within its 120 minutes.
+     - major
+     - Not fixed. Against a run at reltol 1e-5 and a 2 ns step limit, no setting that keeps every figure
+       within 0.05 mV saves more than about a tenth of a slot's cost. The same run showed the old 20 ns
+       limit 0.5 to 0.6 mV off, so the slot benches now run trtol 7 with a 4 ns limit (design notes).
+     - The time and CPU-minutes of the last clean-clone run in the README; ci_time in signoff/pending.
+   * - 25
+     - The extracted latch's inner nodes overshoot vddl at the strobe's rise (lo1 and lo2 up to 1.55 V at
+       ff_hot).
+     - minor
+     - Not built yet.
+     - Not built yet (signoff/pending, margins).
+   * - 26
+     - The spread of the end-of-slot error over the level sets the worst error and makes the calibration
+       level matter.
+     - major
+     - Not built yet.
+     - Not built yet (signoff/pending, margins).
+   * - 27
+     - Each layout script carries its own copy of the same drawing procedures.
+     - minor
+     - Not built yet.
+     - Not built yet (signoff/pending, margins).
+
+Review of the plan for the margins and the channel macro
+--------------------------------------------------------
+
+The plan's sections on the margins of the drawn channel and on the channel as one macro were read against
+the specification, the whole plan and the built design by one reviewer with no part in them, by hand
+calculation. Neither part is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 28
+     - Neither a shield nor a longer sink brings the spread over the level to 1.5 mV, because SAZ's
+       1.32 fF from g to az stays at any stage gain.
+     - major
+     - Not built yet.
+     - Not built yet (signoff/pending, margins).
+   * - 29
+     - Nothing drives en inside the macro, and LVS would still match.
+     - major
+     - Not built yet.
+     - Not built yet (signoff/pending, macro).
+   * - 30
+     - trim_sar's pins and outline come from the stock flow, so a change of RTL or tool moves them.
+     - major
+     - Not built yet.
+     - Not built yet (signoff/pending, macro).
+   * - 31
+     - The macro row as first planned fails from a cold start and costs some 70 CPU-seconds a slot.
+     - major
+     - Not built yet.
+     - Not built yet (signoff/pending, macro).
+   * - 32
+     - An area goal of 30,000 um2 a column for the shared macro is out of reach with the planned stack.
+     - major
+     - Not built yet.
+     - Not built yet (signoff/pending, macro).
