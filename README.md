@@ -27,9 +27,9 @@ limit implies, the offset spread over many channels, the model and the plots.
 
 ## Results
 
-Every locked row of the specification from the last CI run on a clean clone. The benches simulate the drawn
-core from its extracted netlist (capacitance only), with the comparator and bias as hand-written schematics
-and trim_sar co-simulated in Verilator. The offset rows are 20 fixed-seed mismatch samples at tt. The model
+Every locked row of the specification from the last CI run on a clean clone. The benches simulate the four
+drawn leaves (core, preamp, latch and bias) from their extracted netlists (capacitance only), with trim_sar
+co-simulated in Verilator. The offset rows are 20 fixed-seed mismatch samples at tt. The model
 row compares the model with the transistors of the same run. Stretch rows gate nothing, and a blank corner
 is a row that the specification holds at tt alone.
 
@@ -157,8 +157,7 @@ keeps 2.9 mV of margin to the limit at the worst corner. The comparator is now w
 ## Open items
 
 signoff/pending lists what is not met or not built yet, and CI prints it: the shared mode (one channel over
-three columns) is not built. Every locked row is met at every corner on the extracted channel. The slot in
-which done rises carries an error of up to 1.3 mV from the comparator's release, which leaves the recorded
-calibration at 0.5 V 1.15 steps off at ff_hot in that slot, and the whole CI run takes longer than its
-30-minute aim (Simulation time). The design notes and the datasheet's limitations list what is known and
-not fixed.
+three columns), the margins of the drawn channel, and the channel as one macro are not built, and the whole
+CI run costs more than its 30 minutes and 200 CPU-minutes (Simulation time). Every locked row is met at
+every corner on the extracted channel. The design notes and the datasheet's limitations list what is known
+and not fixed.
