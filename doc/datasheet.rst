@@ -244,7 +244,7 @@ some of the blocks names them.
 Rows of the column
 ~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/column.toml`, finished 2026-12-20 12:19 UTC, verdict PASS.
+`signoff run signoff/column.toml`, finished 2026-12-20 20:10 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -257,21 +257,21 @@ Rows of the column
      - source
    * - error: end-of-slot error after trim, full-scale and one-code steps, rising and falling (extracted core)
      - at most 5 mV
-     - 1.45
-     - 1.17
-     - 2.10
+     - 1.24
+     - 1.77
+     - 1.50
      - extracted channel
    * - settle: settling to within 8 mV from the start of the slot (extracted core)
      - at most 2.5 us
-     - 1.28
-     - 1.24
-     - 1.37
+     - 1.29
+     - 1.25
+     - 1.36
      - extracted channel
    * - settle_stretch: settling to within 8 mV, stretch goal
      - at most 1.5 us (stretch)
-     - 1.28
-     - 1.24
-     - 1.37
+     - 1.29
+     - 1.25
+     - 1.36
      - extracted channel
    * - cal_slots: slots from reset until calibration holds its final code
      - at most 8 slots
@@ -281,43 +281,43 @@ Rows of the column
      - extracted channel
    * - cal_residual: error after calibration, in trim steps measured in the same run
      - at most 1 steps
-     - 0.22
-     - 0.24
-     - 0.54
+     - 0.23
+     - 0.30
+     - 0.094
      - extracted channel
    * - power: average supply power per channel, full-scale steps
      - at most 150 uW
-     - 70.8
+     - 70.9
      -
      -
      - extracted channel
    * - function_tt: worst end-of-slot error over a code sweep after calibration, typical corner
      - at most 5 mV
-     - 1.45
+     - 1.21
      -
      -
      - extracted channel
    * - function: worst end-of-slot error over a code sweep after calibration, every corner
      - at most 5 mV
-     - 1.45
-     - 1.10
-     - 2.08
+     - 1.21
+     - 1.66
+     - 1.48
      - extracted channel
    * - offset_sigma: channel offset sigma after trim at mid-scale, fixed-seed mismatch
      - at most 2 mV
-     - 0.33
+     - 0.26
      -
      -
      - extracted channel
    * - offset_sigma_stretch: channel offset sigma after trim, stretch goal
      - at most 0.8 mV (stretch)
-     - 0.33
+     - 0.26
      -
      -
      - extracted channel
    * - offset_sigma_untrimmed: channel offset sigma before trim, reported
      - reported
-     - 0.41
+     - 0.26
      -
      -
      - extracted channel
@@ -335,9 +335,9 @@ Rows of the column
      - extracted comparator and bias
    * - model: model against transistors on end-of-slot error across a code sweep
      - at most 1 mV
-     - 0.29
-     - 0.26
-     - 0.31
+     - 0.022
+     - 0.010
+     - 0.076
      - model against the extracted channel
    * - logic_bench: self-checking bench of the calibration logic
      - at most 0 failures
@@ -390,12 +390,12 @@ Rows of the column
    * - opening: move of the column as SOUT and SFB open, within the 1.1 mV that the error budget gives it
      - at most 1.1 mV
      - 0.60
-     - 0.54
      - 0.55
+     - 0.56
      - extracted channel
    * - g_high: g above vdd while SAZ is open
      - at most 0.2 V
-     - -0.067
+     - -0.066
      - -0.21
      - 0.10
      - extracted channel
@@ -407,9 +407,9 @@ Rows of the column
      - extracted channel
    * - input_gate_low: lowest preamp input gate from the rise of done on, with full-scale falls of in after calibration
      - at least -0.3 V
-     - -0.038
-     - -0.017
-     - -0.034
+     - -0.020
+     - -0.018
+     - -0.021
      - extracted channel
    * - cmp_out_peak_start: highest preamp output at the sg13_lv latch gates in the threshold bench, power-up and overloads of either sign included
      - at most 1.32 V
@@ -419,25 +419,25 @@ Rows of the column
      - extracted comparator and bias
    * - threshold_cold: comparator threshold (out - in) in the second slot after a cold start
      - -0.25 to 0.25 mV
-     - 0.004
-     - -0.010
-     - -0.003
+     - 0.001
+     - -0.011
+     - -0.009
      - extracted comparator and bias
    * - threshold_above: comparator threshold (out - in) after an "above" decision
      - -0.25 to 0.25 mV
-     - 0.004
-     - -0.010
-     - -0.003
+     - 0.001
+     - -0.012
+     - -0.009
      - extracted comparator and bias
    * - threshold_below: comparator threshold (out - in) after a "below" decision
      - -0.25 to 0.25 mV
-     - 0.003
-     - -0.010
-     - -0.004
+     - -0.001
+     - -0.012
+     - -0.009
      - extracted comparator and bias
    * - offset_residual: error after calibration of every mismatch sample, in trim steps measured in the same run
      - at most 1 steps
-     - 0.51
+     - 0.56
      -
      -
      - extracted channel
@@ -449,7 +449,7 @@ Rows of the column
      - extracted channel
    * - threshold_sigma: comparator threshold sigma under mismatch, second slot after a cold start; with the noise row it keeps the comparator's 3 sigma within the 0.45 mV of the error budget
      - at most 0.1 mV
-     - 0.034
+     - 0.038
      -
      -
      - extracted comparator and bias
@@ -485,15 +485,15 @@ Rows of the column
      - extracted core and bias
    * - load_settle_heavy: settling to 8 mV of a falling full-scale step into 900 Ohm and 12 pF, core alone, reported
      - reported
-     - 2.21
-     - 2.04
-     - 2.79
+     - 2.23
+     - 2.06
+     - 2.87
      - extracted core and bias
 
 Drawn core alone
 ~~~~~~~~~~~~~~~~
 
-`signoff run signoff/core.toml`, finished 2026-12-20 12:20 UTC, verdict PASS.
+`signoff run signoff/core.toml`, finished 2026-12-20 20:11 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -506,15 +506,15 @@ Drawn core alone
      - source
    * - core_untrimmed_error: end-of-slot error of the core alone at its start code, full-scale steps down and up into the column
      - at most 10 mV
-     - 1.68
-     - 1.32
-     - 6.61
+     - 2.39
+     - 1.59
+     - 7.30
      - extracted core
 
 Drawn preamp alone
 ~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/cmp_preamp.toml`, finished 2026-12-20 11:48 UTC, verdict PASS.
+`signoff run signoff/cmp_preamp.toml`, finished 2026-12-20 19:46 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -529,7 +529,7 @@ Drawn preamp alone
      - at least 80 V/V
      - 101
      - 112
-     - 91.2
+     - 91.1
      - extracted preamp
    * - preamp_strobe_share: share of a 1 mV step of out, applied as ph_f falls (3.75 us), that reaches outp - outn by the strobe 180 ns later
      - at least 80 %
@@ -541,7 +541,7 @@ Drawn preamp alone
 Drawn latch alone
 ~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/cmp_latch.toml`, finished 2026-12-20 11:47 UTC, verdict PASS.
+`signoff run signoff/cmp_latch.toml`, finished 2026-12-20 19:46 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -562,7 +562,7 @@ Drawn latch alone
 Drawn bias alone
 ~~~~~~~~~~~~~~~~
 
-`signoff run signoff/bias.toml`, finished 2026-12-20 11:47 UTC, verdict PASS.
+`signoff run signoff/bias.toml`, finished 2026-12-20 19:45 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -619,7 +619,7 @@ Drawn bias alone
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-`signoff run signoff/crossed.toml`, finished 2026-12-20 12:28 UTC, verdict PASS.
+`signoff run signoff/crossed.toml`, finished 2026-12-20 20:17 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -710,51 +710,51 @@ Crossed corners
      - extracted comparator and bias
    * - threshold_cold: comparator threshold (out - in) in the second slot after a cold start
      - -0.25 to 0.25 mV
-     - -0.003
+     - -0.010
      - -0.012
-     - -0.015
-     - -0.010
+     - 0.007
+     - -0.014
+     - -0.009
      - -0.006
-     - -0.001
-     - -0.010
+     - -0.011
      - -0.012
      - -0.007
      - extracted comparator and bias
    * - threshold_above: comparator threshold (out - in) after an "above" decision
      - -0.25 to 0.25 mV
-     - -0.004
-     - -0.013
-     - -0.013
      - -0.010
-     - -0.006
-     - -0.001
-     - -0.010
+     - -0.013
+     - 0.006
+     - -0.014
+     - -0.009
+     - -0.005
+     - -0.014
      - -0.012
-     - -0.008
+     - -0.007
      - extracted comparator and bias
    * - threshold_below: comparator threshold (out - in) after a "below" decision
      - -0.25 to 0.25 mV
-     - -0.007
-     - -0.013
-     - -0.013
      - -0.010
-     - -0.006
-     - -0.002
+     - -0.014
+     - 0.006
+     - -0.014
      - -0.010
+     - -0.005
+     - -0.014
      - -0.013
      - -0.008
      - extracted comparator and bias
    * - core_untrimmed_error: end-of-slot error of the core alone at its start code, full-scale steps down and up into the column
      - at most 10 mV
-     - 1.38
-     - 3.26
-     - 1.99
-     - 4.37
-     - 2.02
-     - 4.38
-     - 2.03
-     - 3.75
-     - 5.00
+     - 2.06
+     - 4.10
+     - 1.46
+     - 5.29
+     - 1.48
+     - 5.32
+     - 1.56
+     - 4.66
+     - 5.98
      - extracted core
 
 
@@ -779,73 +779,73 @@ and code is the final trim code.
      - 1.31
      - extracted channel
    * - channel.untrimmed_mv
-     - 1.16
-     - 0.54
-     - 3.69
+     - 1.65
+     - 1.00
+     - 4.25
      - extracted channel
    * - channel.code
      - 17
-     - 16
+     - 17
      - 19
      - extracted channel
    * - channel.g_low_v
      - 2.28
      - 1.90
-     - 2.69
+     - 2.68
      - extracted channel
    * - channel.g_shortfall_mv
-     - -0.018
-     - 0.004
-     - -0.074
+     - -0.015
+     - 0.008
+     - -0.076
      - extracted channel
    * - sweep.error_0p50_mv
-     - 0.71
-     - 1.10
-     - 0.77
+     - 1.21
+     - 0.55
+     - 1.36
      - extracted channel
    * - sweep.error_0p75_mv
-     - 0.49
-     - 0.84
-     - 0.56
+     - 0.99
+     - 0.28
+     - 1.15
      - extracted channel
    * - sweep.error_1p00_mv
-     - 0.24
-     - 0.59
-     - 0.25
+     - 0.73
+     - 0.030
+     - 0.84
      - extracted channel
    * - sweep.error_1p25_mv
-     - 0.14
-     - 0.51
-     - 0.060
+     - 0.65
+     - -0.038
+     - 0.65
      - extracted channel
    * - sweep.error_1p50_mv
-     - -0.23
-     - 0.22
-     - -0.42
+     - 0.29
+     - -0.31
+     - 0.18
      - extracted channel
    * - sweep.error_1p75_mv
-     - -0.62
-     - -0.010
-     - -0.97
+     - -0.10
+     - -0.56
+     - -0.37
      - extracted channel
    * - sweep.error_2p00_mv
-     - -0.84
-     - -0.19
-     - -1.33
+     - -0.32
+     - -0.77
+     - -0.75
      - extracted channel
    * - sweep.error_2p25_mv
-     - -1.07
-     - -0.25
-     - -1.65
+     - -0.56
+     - -1.13
+     - -1.05
      - extracted channel
    * - sweep.error_2p50_mv
-     - -1.45
-     - -1.07
-     - -2.08
+     - -1.04
+     - -1.66
+     - -1.48
      - extracted channel
    * - sweep.code
      - 17
-     - 16
+     - 17
      - 19
      - extracted channel
    * - loop.gain_db
@@ -915,75 +915,75 @@ the untrimmed offset at 1.5 V. Their spread over the loads is the part that depe
    * - tt
      - 1 kOhm, 2.5 pF
      - 1.14
-     - 1.14
-     - 1.52
-     - -0.90
+     - 1.15
+     - 2.25
+     - -0.25
    * - tt
      - 2 kOhm, 5 pF
      - 1.26
      - 1.27
-     - 1.63
-     - -0.53
+     - 2.36
+     - 0.12
    * - tt
      - 2 kOhm, 10 pF
-     - 1.71
-     - 1.52
-     - 1.29
-     - -0.46
+     - 1.73
+     - 1.51
+     - 2.02
+     - 0.19
    * - tt
      - 900 Ohm, 12 pF
-     - 2.21
-     - 1.57
-     - 0.92
-     - -0.61
+     - 2.23
+     - 1.56
+     - 1.65
+     - 0.053
    * - ss_cold
      - 1 kOhm, 2.5 pF
      - 1.13
      - 1.13
-     - 0.94
-     - -1.79
+     - 1.64
+     - -1.24
    * - ss_cold
      - 2 kOhm, 5 pF
      - 1.23
      - 1.24
-     - 0.91
-     - -1.34
+     - 1.59
+     - -0.78
    * - ss_cold
      - 2 kOhm, 10 pF
-     - 1.56
-     - 1.46
-     - 0.60
-     - -1.18
+     - 1.57
+     - 1.45
+     - 1.28
+     - -0.62
    * - ss_cold
      - 900 Ohm, 12 pF
-     - 2.04
-     - 1.50
-     - 0.31
-     - -1.31
+     - 2.06
+     - 1.49
+     - 1.00
+     - -0.74
    * - ff_hot
      - 1 kOhm, 2.5 pF
      - 1.16
-     - 1.16
-     - 4.21
-     - 1.84
+     - 1.17
+     - 5.03
+     - 2.60
    * - ff_hot
      - 2 kOhm, 5 pF
-     - 1.29
+     - 1.28
      - 1.31
-     - 4.59
-     - 2.14
+     - 5.43
+     - 2.90
    * - ff_hot
      - 2 kOhm, 10 pF
-     - 2.21
-     - 1.58
-     - 4.71
-     - 2.15
+     - 2.27
+     - 1.57
+     - 5.51
+     - 2.91
    * - ff_hot
      - 900 Ohm, 12 pF
+     - 2.87
+     - 1.63
+     - 5.86
      - 2.79
-     - 1.65
-     - 5.09
-     - 2.00
 
 
 .. END GENERATED load
@@ -1038,10 +1038,10 @@ changes divide that margin by the within-slot sensitivity. A supply change count
      - -1.06
      - 21.4
      - 0.11
-     - 70.8
-     - 3.55
-     - 3.33
-     - 218
+     - 70.9
+     - 3.76
+     - 3.52
+     - 231
    * - ss_cold
      - 1065
      - 0.62
@@ -1050,9 +1050,9 @@ changes divide that margin by the within-slot sensitivity. A supply change count
      - 21.4
      - 0.093
      -
-     - 3.83
-     - 3.60
-     - 244
+     - 3.23
+     - 3.03
+     - 206
    * - ff_hot
      - 1071
      - 4.14
@@ -1061,9 +1061,9 @@ changes divide that margin by the within-slot sensitivity. A supply change count
      - 20.9
      - 0.17
      -
-     - 2.90
-     - 2.71
-     - 178
+     - 3.50
+     - 3.27
+     - 215
 
 
 .. END GENERATED supply
@@ -1091,7 +1091,7 @@ after done, and the residual rows slot 8, the first whole slot after the compara
 
 .. BEGIN GENERATED levels (generated by doc/datasheet.py from the whole runs of make check; edit the script, not the tables)
 
-`make calibration-level` (signoff run benches/calibration_level.toml), finished 2026-12-20 11:44 UTC, verdict FAIL.
+`make calibration-level` (signoff run benches/calibration_level.toml), finished 2026-12-20 20:22 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -1104,27 +1104,27 @@ after done, and the residual rows slot 8, the first whole slot after the compara
      - source
    * - cal_low_error: end-of-slot error of the channel bench's steps after a calibration at 0.5 V
      - at most 5 mV
-     - 1.45
-     - 2.19
-     - 3.26
+     - 2.35
+     - 1.77
+     - 2.66
      - extracted channel
    * - cal_low_residual: error after a calibration at 0.5 V, in trim steps measured in the same run
      - at most 1 steps
-     - 0.42
-     - 0.99
-     - 1.15
+     - 0.083
+     - 0.51
+     - 0.22
      - extracted channel
    * - cal_high_error: end-of-slot error of the channel bench's steps after a calibration at 2.5 V
      - at most 5 mV
-     - 1.90
-     - 2.12
-     - 3.71
+     - 2.40
+     - 1.59
+     - 2.79
      - extracted channel
    * - cal_high_residual: error after a calibration at 2.5 V, in trim steps measured in the same run
      - at most 1 steps
-     - 0.85
-     - 0.64
-     - 0.068
+     - 0.12
+     - 0.59
+     - 0.15
      - extracted channel
 
 
@@ -1175,53 +1175,53 @@ and the threshold.
      - ss_cold
      - ff_hot
    * - worst model against transistors over the nine levels (mV)
-     - 0.29
-     - 0.26
-     - 0.31
+     - 0.022
+     - 0.010
+     - 0.076
    * - transistors' final code
      - 17
-     - 16
+     - 17
      - 19
    * - model's own final code
      - 17
-     - 16
+     - 17
      - 19
    * - SAZ as it opens (mV)
-     - 0.36
-     - 0.26
-     - 0.60
-   * - sampling left unsettled when SAZ opens (mV)
-     - -0.67
-     - -0.84
-     - 0.13
-   * - s against in as SAZ opens, 1.5 V (mV)
-     - 0.44
-     - 0.57
-     - 0.39
-   * - finite loop gain, 0.5 V (mV)
-     - 0.61
-     - 0.28
-     - 2.32
-   * - finite loop gain, 1.5 V (mV)
      - 0.43
+     - 0.31
+     - 0.66
+   * - sampling left unsettled when SAZ opens (mV)
+     - -0.19
+     - -0.42
+     - 0.72
+   * - s against in as SAZ opens, 1.5 V (mV)
+     - 0.57
+     - 0.71
+     - 0.53
+   * - finite loop gain, 0.5 V (mV)
+     - 0.62
+     - 0.32
+     - 2.36
+   * - finite loop gain, 1.5 V (mV)
+     - 0.44
      - 0.17
-     - 1.90
+     - 1.88
    * - finite loop gain, 2.5 V (mV)
-     - 0.17
-     - -0.059
-     - 1.30
+     - 0.16
+     - -0.038
+     - 1.28
    * - SOUT and SFB as they open, 0.5 V (mV)
-     - 0.60
+     - 0.61
      - 0.55
      - 0.57
    * - SOUT and SFB as they open, 1.5 V (mV)
      - 0.36
      - 0.26
-     - 0.42
+     - 0.43
    * - SOUT and SFB as they open, 2.5 V (mV)
-     - -0.18
-     - -0.39
-     - -0.047
+     - -0.17
+     - -0.40
+     - -0.050
    * - mean trim step (mV)
      - 1.19
      - 1.05
@@ -1240,7 +1240,7 @@ and the threshold.
      - 0.39
    * - comparator threshold after a cold start (mV)
      - -0.11
-     - 0.012
+     - 0.023
      - -0.12
    * - sampled noise of the buffer, estimate (uV rms)
      - 142
@@ -1255,13 +1255,13 @@ and the threshold.
      - 57.9
      - 74.6
    * - offset sigma after trim, 1000 drawn channels, capacitor mismatch and noise only (mV)
-     - 0.29
-     - 0.058
-     - 0.63
+     - 0.14
+     - 0.35
+     - 0.23
    * - worst residual of the same channels (steps)
-     - 0.69
-     - 0.80
-     - 0.64
+     - 0.95
+     - 0.75
+     - 0.83
    * - share of the same channels over one step
      - 0
      - 0
@@ -1285,17 +1285,17 @@ exceeds one step. Failures are recorded as they come.
 .. code-block:: text
 
    linearity, model with parameters from the model bench in build/signoff/column (extracted channel)
-   tt: code 17: worst error 1.734 mV, INL 0.0360 LSB, DNL 0.0008 LSB
-   ss_cold: code 16: worst error 1.246 mV, INL 0.0583 LSB, DNL 0.0018 LSB
-   ff_hot: code 19: worst error 2.294 mV, INL 0.0465 LSB, DNL 0.0008 LSB
+   tt: code 17: worst error 1.193 mV, INL 0.0344 LSB, DNL 0.0008 LSB
+   ss_cold: code 17: worst error 1.651 mV, INL 0.0431 LSB, DNL 0.0010 LSB
+   ff_hot: code 19: worst error 1.532 mV, INL 0.0442 LSB, DNL 0.0008 LSB
 
 .. code-block:: text
 
    calibration, model with parameters from the model bench in build/signoff/column (extracted channel)
-   random terms from the tt mismatch samples of the same run: untrimmed offset 0.413 mV, comparator threshold 0.034 mV sigma, taken at every corner
-   tt: 1000 channels, seed 20261220: offset sigma after trim 0.372 mV (mean -0.109 mV), worst residual 0.89 steps, share over one step 0.0 %, final codes {16: 251, 17: 741, 18: 8}; noise per decision (estimates) buffer 142 uV rms, comparator 65 uV rms
-   ss_cold: 1000 channels, seed 20261220: offset sigma after trim 0.315 mV (mean 0.035 mV), worst residual 0.88 steps, share over one step 0.0 %, final codes {15: 78, 16: 757, 17: 164, 18: 1}; noise per decision (estimates) buffer 127 uV rms, comparator 58 uV rms
-   ff_hot: 1000 channels, seed 20261220: offset sigma after trim 0.464 mV (mean -0.109 mV), worst residual 0.85 steps, share over one step 0.0 %, final codes {18: 421, 19: 570, 20: 9}; noise per decision (estimates) buffer 162 uV rms, comparator 75 uV rms
+   random terms from the tt mismatch samples of the same run: untrimmed offset 0.256 mV, comparator threshold 0.038 mV sigma, taken at every corner
+   tt: 1000 channels, seed 20261220: offset sigma after trim 0.350 mV (mean 0.156 mV), worst residual 0.88 steps, share over one step 0.0 %, final codes {16: 1, 17: 900, 18: 99}; noise per decision (estimates) buffer 142 uV rms, comparator 65 uV rms
+   ss_cold: 1000 channels, seed 20261220: offset sigma after trim 0.348 mV (mean -0.032 mV), worst residual 0.87 steps, share over one step 0.0 %, final codes {16: 262, 17: 736, 18: 2}; noise per decision (estimates) buffer 127 uV rms, comparator 58 uV rms
+   ff_hot: 1000 channels, seed 20261220: offset sigma after trim 0.376 mV (mean -0.083 mV), worst residual 0.88 steps, share over one step 0.0 %, final codes {18: 1, 19: 811, 20: 188}; noise per decision (estimates) buffer 162 uV rms, comparator 75 uV rms
 
 
 .. END GENERATED records
@@ -1353,8 +1353,8 @@ below is the sum of the four and leaves out the wiring between them and trim_sar
      - 29499
      - 1174
    * - cmp_preamp
-     - 39445
-     - 994
+     - 40486
+     - 1171
    * - cmp_latch
      - 2008
      - 136
@@ -1362,7 +1362,7 @@ below is the sum of the four and leaves out the wiring between them and trim_sar
      - 4335
      - 195
    * - channel, four blocks
-     - 75286
+     - 76327
      -
 
 

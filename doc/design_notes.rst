@@ -982,9 +982,19 @@ CI time
   of the channel bench costs about 30 CPU-seconds on this host (the first cut took 13 on the same host
   under load), and a bisection trial of the threshold benches 10 to 13 CPU-seconds. Hand runs of two slots
   put most of it in the preamp: 58 s with it, 33 s with its outputs stood in by sources, 50 s with the
-  first cut's preamp. Neither KLU (slower) nor method=trap (5% faster) helped. The calibration-level benches
-  left CI for a make target. The whole clean-clone run of 06bcbf6 still took 41.8 minutes on 8 cores here
-  (278 CPU-minutes, README). Not fixed.
+  first cut's preamp. The calibration-level benches left CI for a make target. The whole clean-clone run
+  of 06bcbf6 took 41.8 minutes on 8 cores here (278 CPU-minutes). What was tried against it:
+
+  - KLU was slower, and method=trap was 5% faster.
+  - trtol 7 at the old 20 ns limit, and the parallel fingers of the extracted netlists merged into one
+    device each, cut a third of the run but moved the error by 0.1 to 0.26 mV.
+  - Thirteen settings were run on the channel bench against the reference of the entry above. Of those
+    within 0.05 mV of it, the cheapest (trtol 7 with a 5 ns limit) needs 16% fewer Newton iterations than
+    the old setting and clears the rule at ss_cold by 0.0005 mV only. The one now used (4 ns) needs 8%
+    fewer.
+
+  The clean-clone run of 5d877ca took 33.1 minutes and 225 CPU-minutes (README). It is still over the
+  30 minutes and the 200 CPU-minutes, so it stands in signoff/pending as ci_time. Not fixed.
 
 Latch layout
 ~~~~~~~~~~~~

@@ -37,31 +37,31 @@ is a row that the specification holds at tt alone.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| error | at most 5 mV | 1.45 | 1.17 | 2.10 | extracted channel |
-| settle | at most 2.5 us | 1.28 | 1.24 | 1.37 | extracted channel |
-| settle_stretch | at most 1.5 us (stretch) | 1.28 | 1.24 | 1.37 | extracted channel |
+| error | at most 5 mV | 1.24 | 1.77 | 1.50 | extracted channel |
+| settle | at most 2.5 us | 1.29 | 1.25 | 1.36 | extracted channel |
+| settle_stretch | at most 1.5 us (stretch) | 1.29 | 1.25 | 1.36 | extracted channel |
 | cal_slots | at most 8 slots | 7 | 7 | 7 | extracted channel |
-| cal_residual | at most 1 steps | 0.22 | 0.24 | 0.54 | extracted channel |
-| power | at most 150 uW | 70.8 |  |  | extracted channel |
-| function_tt | at most 5 mV | 1.45 |  |  | extracted channel |
-| function | at most 5 mV | 1.45 | 1.10 | 2.08 | extracted channel |
-| offset_sigma | at most 2 mV | 0.33 |  |  | extracted channel |
-| offset_sigma_stretch | at most 0.8 mV (stretch) | 0.33 |  |  | extracted channel |
-| offset_sigma_untrimmed | reported | 0.41 |  |  | extracted channel |
+| cal_residual | at most 1 steps | 0.23 | 0.30 | 0.094 | extracted channel |
+| power | at most 150 uW | 70.9 |  |  | extracted channel |
+| function_tt | at most 5 mV | 1.21 |  |  | extracted channel |
+| function | at most 5 mV | 1.21 | 1.66 | 1.48 | extracted channel |
+| offset_sigma | at most 2 mV | 0.26 |  |  | extracted channel |
+| offset_sigma_stretch | at most 0.8 mV (stretch) | 0.26 |  |  | extracted channel |
+| offset_sigma_untrimmed | reported | 0.26 |  |  | extracted channel |
 | phase_margin | at least 50 deg | 92.2 | 92.3 | 92.1 | extracted core and bias |
 | preamp_phase_margin | at least 50 deg | 104 | 113 | 100 | extracted comparator and bias |
-| model | at most 1 mV | 0.29 | 0.26 | 0.31 | model against the extracted channel |
+| model | at most 1 mV | 0.022 | 0.010 | 0.076 | model against the extracted channel |
 | logic_bench | at most 0 failures | 0 |  |  | RTL in Icarus |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL in Icarus |
 | logic_setup | at least 0 ns | 99.2 |  |  | routed logic, OpenROAD and OpenSTA |
 | logic_hold | at least 0 ns | 0.13 |  |  | routed logic, OpenROAD and OpenSTA |
 | logic_routed | at most 0 violations | 0 |  |  | routed logic, OpenROAD and OpenSTA |
-| input_gate_low | at least -0.3 V | -0.038 | -0.017 | -0.034 | extracted channel |
+| input_gate_low | at least -0.3 V | -0.020 | -0.018 | -0.021 | extracted channel |
 | cmp_out_peak_start | at most 1.32 V | 1.05 | 1.09 | 1.01 | extracted comparator and bias |
-| threshold_sigma | at most 0.1 mV | 0.034 |  |  | extracted comparator and bias |
+| threshold_sigma | at most 0.1 mV | 0.038 |  |  | extracted comparator and bias |
 | comparator_noise | at most 100 uV | 65.1 | 57.9 | 74.6 | estimate from .noise, extracted comparator |
-| core_untrimmed_error | at most 10 mV | 1.68 | 1.32 | 6.61 | extracted core |
-| preamp_gain | at least 80 V/V | 101 | 112 | 91.2 | extracted preamp |
+| core_untrimmed_error | at most 10 mV | 2.39 | 1.59 | 7.30 | extracted core |
+| preamp_gain | at least 80 V/V | 101 | 112 | 91.1 | extracted preamp |
 | preamp_strobe_share | at least 80 % | 88.3 | 87.8 | 87.8 | extracted preamp |
 | latch_decision | at most 10 ns | 2.21 | 3.08 | 2.07 | extracted latch |
 | bias_mn_unit | 1.5 to 2.5 uA | 1.67 to 2.03 | 1.63 to 2.04 | 1.69 to 2.00 | extracted bias |
@@ -109,18 +109,15 @@ While designing, one bench at one corner is `signoff sim signoff/column.toml BEN
 
 ## Simulation time
 
-The last CI run of 2026-12-20, on a clean clone of 93109dc (set-up, build, layout, tests and the six whole
-runs), took 35.6 minutes on 8 cores and 237 CPU-minutes, over the 30-minute aim. The run of 06bcbf6 that
-the tables come from gave the same figures in 41.8 minutes and 278 CPU-minutes on the same host. The whole column run took
-30 of those minutes. With the whole channel extracted, a 4 us slot of the channel costs about 27 CPU-seconds
-on this host (the channel bench, 16 slots in about 430 s a corner) and a calibration slot with the comparator
-active about 36 (an offset sample, 8 slots in 288 s). A bisection trial of the threshold benches (two
-slots of the comparator and bias) costs 11 to 13 CPU-seconds, so the three-approach bench takes about 260 s
-a corner and a threshold_spread sample about 93 s. The offset bench's 20 samples (5,750 CPU-seconds), the
-model bench (2,263) and the crossed threshold runs (2,094) are the largest items. The same host ran the
-first cut's channel bench at 13 seconds a slot, and the earlier CI runs of the same day took 6.9 to 22.7
-minutes (158 CPU-minutes on the slower host), so the time depends on the host. `make calibration-level`,
-which is not part of CI, took 7.5 minutes on 8 cores.
+The last CI run of 2026-12-20, on a clean clone of 5d877ca with an empty HOME (set-up, build, layout, tests
+and the six whole runs), took 33.1 minutes on 8 cores and 225 CPU-minutes, over both the 30-minute aim and
+the 200 CPU-minutes that a 2-core machine can give within CI's 120 minutes. The whole column run took 23.5 of
+those minutes and the crossed run 6.3. The earlier run of 93109dc took 35.6 minutes and 237 CPU-minutes on
+the same kind of host. The slot benches now hold the step to 4 ns with trtol 7, which a tighter reference
+showed necessary (design notes, CI time), at about the cost of the old setting: the channel bench took about
+305 CPU-seconds a corner, 19 a slot, in a run of three corners side by side. `make calibration-level`, which
+is not part of CI, took 6.0 minutes on 8 cores and 35 CPU-minutes. signoff/pending carries the CI time as
+ci_time, and the design notes list what was tried.
 
 ## Error budget
 
@@ -129,16 +126,16 @@ on the extracted channel, and the model of the same run.
 
 | source | budget | last whole run |
 |---|---|---|
-| trim quantisation, half a step at ff_hot | 0.55 mV | step 1.31 mV at ff_hot in the channel bench, so half a step is 0.65 mV; the TopMetal1 over each unit makes the step larger than drawn (1.10 mV drawn, model) |
-| comparator residual after auto-zero, 3 sigma | 0.45 mV | nominal threshold within 15 uV of zero at every locked and crossed corner (threshold bench, 23 uV bisection); random part 0.034 mV sigma (row threshold_sigma, 20 samples, extracted comparator) and noise referred to the input 58 to 75 uV rms (row comparator_noise, estimate), 0.25 mV at 3 sigma |
-| finite loop gain across 0.5 to 2.5 V | 2.0 mV | model's finite-gain term 0.6, 0.3 and 2.3 mV at 0.5 V at tt, ss_cold and ff_hot; sweep spread 2.2, 2.2 and 2.9 mV |
+| trim quantisation, half a step at ff_hot | 0.55 mV | step 1.34 mV at ff_hot (model), so half a step is 0.67 mV; the TopMetal1 over each unit makes the step larger than drawn |
+| comparator residual after auto-zero, 3 sigma | 0.45 mV | nominal threshold within 12 uV of zero at every locked corner (threshold bench, 23 uV bisection); random part 0.038 mV sigma (row threshold_sigma, 20 samples, extracted comparator) and noise referred to the input 58 to 75 uV rms (row comparator_noise, estimate), 0.25 mV at 3 sigma |
+| finite loop gain across 0.5 to 2.5 V | 2.0 mV | the model's finite-gain term moves by 0.46, 0.36 and 1.08 mV from 0.5 to 2.5 V at tt, ss_cold and ff_hot; sweep spread 2.25, 2.21 and 2.84 mV |
 | injection and g-to-o coupling that vary with code | 0.5 mV | inside the sweep spread, which the extracted g-to-az coupling widens |
-| settling left at 3.75 us, droop of g and of the held column, sampled noise of the buffer (estimate) | 0.4 mV | settled to 8 mV by 1.37 us; sampled noise of the buffer 127 to 162 uV rms (model, estimate) |
-| level-dependent injection of SOUT and SFB as they open | 1.1 mV | 0.60 mV at tt (row opening); 0.60 to -0.18 mV from 0.5 to 2.5 V at tt in the model |
-| margin | 0 | the worst error is 2.10 mV, at ff_hot |
+| settling left at 3.75 us, droop of g and of the held column, sampled noise of the buffer (estimate) | 0.4 mV | settled to 8 mV by 1.36 us; sampled noise of the buffer 127 to 162 uV rms (model, estimate) |
+| level-dependent injection of SOUT and SFB as they open | 1.1 mV | 0.60 mV at tt (row opening); the model's opening term moves by 0.78, 0.95 and 0.62 mV from 0.5 to 2.5 V |
+| margin | 0 | the worst error is 1.77 mV, at ss_cold |
 
 The budget's lines overrun in the trim quantisation and the spread over the level, but the measured error
-keeps 2.9 mV of margin to the limit at the worst corner. The comparator is now within its line.
+keeps 3.2 mV of margin to the limit at the worst corner. The comparator is within its line.
 
 ## Repository
 
