@@ -993,8 +993,9 @@ CI time
     the old setting and clears the rule at ss_cold by 0.0005 mV only. The one now used (4 ns) needs 8%
     fewer.
 
-  - The threshold benches, about a third of CI's CPU time, at reltol 1e-3 took 40% less CPU time at the
-    three locked corners and gave thresholds within 0.001 mV of a reference at reltol 1e-5 and 2 ns, but
+  - The threshold benches take about a quarter of CI's CPU time by their run times. At reltol 1e-3 they
+    took 40% less CPU time at the three locked corners and gave thresholds within 0.001 mV of a reference
+    at reltol 1e-5 and 2 ns, but
     moved cmp_peak_v by up to 0.7 mV from it, where the setting in use stays within 0.05 mV. It was not
     kept (threshold bench on the extracted comparator at the sources of 5d877ca, `signoff sim` of
     2026-12-20, and at reltol 1e-3 the nine crossed corners too, every row met).
