@@ -46,7 +46,7 @@ Ccolumn column 0 5p
 .control
 save v(column) v(in_source) v(g) v(vdd)
 * Start from every node at zero, as at power-up
-* A 4 ns step limit, since at 20 ns the column drifts about 0.5 mV during the feedback phase.
+* The channel's slot benches use a 4 ns step limit, since 20 ns left their column about 0.5 mV off.
 tran 2n 12u 0 4n uic
 meas tran column_2 find v(column) at=7.99u
 meas tran column_3 find v(column) at=11.99u

@@ -35,8 +35,7 @@ foreach load 1k_2p5 2k_5p 2k_10p 900_12p
   alterparam line_resistance = $&resistance
   alterparam column_capacitance = $&capacitance
   reset
-* Start from every node at zero, as at power-up, with a 4 ns step limit, since at 20 ns the
-* column drifts about 0.5 mV during the feedback phase
+* Start from every node at zero, as at power-up, with the 4 ns step limit of the channel's slot benches
   tran 2n 16u 0 4n uic
   let column = v(column)
   let in_source = v(in_source)

@@ -1418,7 +1418,7 @@ These are known and not fixed. Each is measured or estimated as stated.
 - **Trim step.** The TopMetal1 wiring over each trim unit makes the step larger than drawn (trim step
   terms of the model), so half a step at ff_hot exceeds the 0.55 mV that the budget gives quantisation.
 - **Bias switch-over in slot 7.** en also turns the preamp's bias line off in the bias block while the
-  buffer samples in slot 7. Slot 7 ends within 0.1 mV of slot 8 at the same code (channel bench), but it
+  buffer samples in slot 7. Slot 7 ends within 0.1 mV of slot 8 at the same code (channel bench, CI run of 5d877ca), but it
   is the calibration window's last slot with the comparator on and is not held to the error rows.
 - **Latch nodes above vddl.** The StrongARM latch's inner nodes reach 1.38 V at vddl = 1.32 V at the
   crossed corner ss_cold_high (schematic, earlier run), and on the extracted latch alone lo1 and lo2

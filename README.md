@@ -111,7 +111,7 @@ While designing, one bench at one corner is `signoff sim signoff/column.toml BEN
 
 The last CI run of 2026-12-20, on a clean clone of 5d877ca with an empty HOME (set-up, build, layout, tests
 and the six whole runs), took 33.1 minutes on 8 cores and 225 CPU-minutes, over both the 30-minute aim and
-the 200 CPU-minutes that a 2-core machine can give within CI's 120 minutes. The whole column run took 23.5 of
+the 200 CPU-minutes that a 2-core machine can give within CI's 120 minutes. The column run's rows took 23.5 of
 those minutes and the crossed run 6.3. The earlier run of 93109dc took 35.6 minutes and 237 CPU-minutes on
 the same kind of host. The slot benches now hold the step to 4 ns with trtol 7, which a tighter reference
 showed necessary (design notes, CI time), at about the cost of the old setting: the channel bench took about
@@ -127,7 +127,7 @@ on the extracted channel, and the model of the same run.
 | source | budget | last whole run |
 |---|---|---|
 | trim quantisation, half a step at ff_hot | 0.55 mV | step 1.34 mV at ff_hot (model), so half a step is 0.67 mV; the TopMetal1 over each unit makes the step larger than drawn |
-| comparator residual after auto-zero, 3 sigma | 0.45 mV | nominal threshold within 12 uV of zero at every locked corner (threshold bench, 23 uV bisection); random part 0.038 mV sigma (row threshold_sigma, 20 samples, extracted comparator) and noise referred to the input 58 to 75 uV rms (row comparator_noise, estimate), 0.25 mV at 3 sigma |
+| comparator residual after auto-zero, 3 sigma | 0.45 mV | nominal threshold within 13 uV of zero at every locked corner (threshold bench, 23 uV bisection); random part 0.038 mV sigma (row threshold_sigma, 20 samples, extracted comparator) and noise referred to the input 58 to 75 uV rms (row comparator_noise, estimate), 0.25 mV at 3 sigma |
 | finite loop gain across 0.5 to 2.5 V | 2.0 mV | the model's finite-gain term moves by 0.46, 0.36 and 1.08 mV from 0.5 to 2.5 V at tt, ss_cold and ff_hot; sweep spread 2.25, 2.21 and 2.84 mV |
 | injection and g-to-o coupling that vary with code | 0.5 mV | inside the sweep spread, which the extracted g-to-az coupling widens |
 | settling left at 3.75 us, droop of g and of the held column, sampled noise of the buffer (estimate) | 0.4 mV | settled to 8 mV by 1.36 us; sampled noise of the buffer 127 to 162 uV rms (model, estimate) |
