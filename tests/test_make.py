@@ -109,7 +109,7 @@ def test_setup_channel_builds_what_the_channel_bench_reads(clone):
     assert result.returncode == 0, result.stderr
     gds_files = layouts(clone / "signoff" / "column.toml")
     assert len(gds_files) == 4
-    library = cosim_library(clone / "benches" / "dut.spice")
+    library = cosim_library(clone / "benches" / "calibration_logic.spice")
     assert missing_steps(result.stdout, gds_files, library) == []
 
 
@@ -117,7 +117,7 @@ def test_calibration_level_builds_what_it_reads(clone):
     result = make(clone, "-n", "calibration-level")
     assert result.returncode == 0, result.stderr
     gds_files = layouts(clone / "benches" / "calibration_level.toml")
-    library = cosim_library(clone / "benches" / "dut.spice")
+    library = cosim_library(clone / "benches" / "calibration_logic.spice")
     assert missing_steps(result.stdout, gds_files, library) == []
 
 
