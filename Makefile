@@ -1,7 +1,7 @@
 RTL := rtl/trim_sar_cosim.v rtl/trim_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout channel logic flow whole-runs model-run level-record plots datasheet linearity calibration calibration-level test check clean
+.PHONY: all setup layout channel logic flow whole-runs model-run level-record shared-records plots datasheet linearity calibration calibration-level shared-rules shared-offset test check clean
 
 all: build/trim_sar.so
 
@@ -15,8 +15,8 @@ build/trim_sar.so: $(RTL)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-BLOCKS := core cmp_preamp cmp_latch bias
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+BLOCKS := core cmp_preamp cmp_latch bias demux
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
 # The GDS files that a configuration simulates, as named by its layout keys
 layouts_of = $(shell sed -n 's/^layout *= *"\(build\/layout\/[a-z_0-9]*\.gds\)".*/\1/p' $(1))
@@ -24,7 +24,7 @@ layouts_of = $(shell sed -n 's/^layout *= *"\(build\/layout\/[a-z_0-9]*\.gds\)".
 layout: $(LAYOUTS)
 
 # Each script draws one block and prints its size as "BLOCK: W x H um"
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }
@@ -61,14 +61,20 @@ whole-runs:
 plots: whole-runs $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 	$(MAKE) linearity calibration MODEL_RUN=$(RUNS)/column
 	python3 doc/plots.py --channel $(RUNS)/column --corners $(RUNS)/column --model $(RUNS)/column \
-		--linearity build/records --out doc
+		--shared $(RUNS)/shared --linearity build/records --out doc
 	python3 doc/plot_layout.py doc/layout.png $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 
 level-record:
 	@test -f build/records/calibration_level/report.json \
 		|| { echo "no record in build/records/calibration_level: run 'make calibration-level' first"; exit 1; }
 
-datasheet: whole-runs level-record plots
+shared-records:
+	@test -f build/records/shared_offset/spec/values.csv \
+		|| { echo "no record in build/records/shared_offset: run 'make shared-offset' first"; exit 1; }
+	@test -f build/records/shared_rules/spec/shared_rules/tt/run.log \
+		|| { echo "no record in build/records/shared_rules: run 'make shared-rules' first"; exit 1; }
+
+datasheet: whole-runs level-record shared-records plots
 	python3 doc/datasheet.py $(RUNS)
 
 # RECORDS FROM THE MODEL
@@ -91,6 +97,23 @@ calibration: model-run
 calibration-level: all $(call layouts_of,benches/calibration_level.toml)
 	status=0; signoff run benches/calibration_level.toml --out build/records/calibration_level || status=$$?; \
 	if [ $$status -gt 1 ]; then exit $$status; fi
+
+# The shared channel with two select lines high in one slot and none in another, at tt. No row judges
+# its figures, which describe the failure for the datasheet.
+shared-rules: all $(call layouts_of,benches/shared_rules.toml)
+	signoff sim benches/shared_rules.toml shared_rules --corner tt --out build/records/shared_rules
+
+# The shared channel's offset bench with 24 mismatch samples at the typical corner, a draw apart from the
+# 8 of CI. A missed row is recorded like a met one. A sample that gave no value leaves its row unmeasured,
+# which stops make, as does a run that could not start.
+shared-offset: all $(call layouts_of,signoff/shared.toml)
+	status=0; signoff sim signoff/shared.toml shared_offset --corner tt --samples 24 --seed 1 -j $$(nproc) \
+		--out build/records/shared_offset || status=$$?; \
+	if [ $$status -gt 1 ]; then exit $$status; fi; \
+	if [ ! -f build/records/shared_offset/spec/table.md ] \
+		|| grep -q "| not measured" build/records/shared_offset/spec/table.md; then \
+		echo "build/records/shared_offset: a row was not measured"; exit 1; \
+	fi
 
 # pytest exits 5 when it collects nothing, which is reported and not taken as a pass of any test
 test:

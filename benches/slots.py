@@ -32,7 +32,8 @@ class MeasurementError(Exception):
 
 # READING
 
-def load(path, signals, slots):
+def read_table(path, signals):
+    """Columns of a wrdata file by name, with every named signal present and time running forward."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"no data file {path}")
@@ -58,6 +59,11 @@ def load(path, signals, slots):
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")
     if np.any(np.diff(wave["time"]) < 0):
         raise MeasurementError(f"{path} has time running backwards")
+    return wave
+
+
+def load(path, signals, slots):
+    wave = read_table(path, signals)
     if wave["time"][-1] < slots * SLOT - SLOT_END:
         raise MeasurementError(f"run ends at {wave['time'][-1] * 1e6:.3f} us, before slot {slots} is over")
     return wave
@@ -242,25 +248,32 @@ def offset(wave):
 BENCHES = {"channel": channel, "sweep": sweep, "offset": offset}
 
 
+def data_path(arguments, name="slots.txt"):
+    """The data file named on the command line, or the run's own in SIGNOFF_DIR."""
+    if arguments:
+        return Path(arguments[0])
+    return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
+def report(bench, measure):
+    """Print each figure as NAME = VALUE, or the reason there is none; the exit status of a post script."""
+    try:
+        figures = measure()
+    except MeasurementError as error:
+        print(f"{bench}: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(arguments):
     if len(arguments) not in (2, 3) or arguments[1] not in BENCHES:
         print(f"usage: slots.py {{{','.join(BENCHES)}}} [DATA_FILE]")
         return 2
     bench = arguments[1]
-    if len(arguments) == 3:
-        path = Path(arguments[2])
-    else:
-        path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "slots.txt"
-
-    try:
-        figures = BENCHES[bench](load(path, SIGNALS[bench], SLOTS[bench]))
-    except MeasurementError as error:
-        print(f"{bench}: {error}")
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    path = data_path(arguments[2:])
+    return report(bench, lambda: BENCHES[bench](load(path, SIGNALS[bench], SLOTS[bench])))
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 # SOURCES
 # A bench's source names the leaves it simulates, extracted where the run folder holds their netlists.
 CHANNEL = ("core", "cmp_preamp", "cmp_latch", "bias")
+CHANNEL3 = CHANNEL + ("demux",)
 BENCH_LEAVES = {
     "channel": (CHANNEL, "channel"),
     "channel_cal_low": (CHANNEL, "channel"),
@@ -31,6 +32,11 @@ BENCH_LEAVES = {
     "preamp_alone": (("cmp_preamp",), "preamp"),
     "latch": (("cmp_latch",), "latch"),
     "bias": (("bias",), "bias"),
+    "shared_channel": (CHANNEL3, "shared channel"),
+    "shared_offset": (CHANNEL3, "shared channel"),
+    "shared_rules": (CHANNEL3, "shared channel"),
+    "demux_opening": (("demux",), "demux"),
+    "demux_coupling": (("demux",), "demux"),
 }
 OTHER_SOURCES = {
     "logic": "RTL in Icarus",
@@ -74,6 +80,21 @@ MODEL_TERMS = (
     ("spread_offset_sigma_mv", "offset sigma after trim, 1000 drawn channels, capacitor mismatch and noise only (mV)"),
     ("spread_residual_worst_steps", "worst residual of the same channels (steps)"),
     ("spread_over_one_step", "share of the same channels over one step"),
+)
+SHARED_RULES = (
+    ("joined_column1_mv", "two lines high: error of column 1 at the end of the slot (mV)"),
+    ("joined_column2_mv", "two lines high: error of column 2, joined to column 1 (mV)"),
+    ("twin_joined_mv", "the same column in the twin slot that keeps the rules (mV)"),
+    ("joined_g_low_v", "two lines high: lowest g in the slot (V)"),
+    ("twin_joined_g_low_v", "lowest g in the twin slot (V)"),
+    ("after_joined_change_mv", "next slot, change against its twin (mV)"),
+    ("alone_bus_mv", "no line high: bus at the fall of ph_f against in (mV)"),
+    ("alone_bus_overshoot_mv", "no line high: overshoot of bus (mV)"),
+    ("alone_held1_mv", "no line high: move of held column 1 (mV)"),
+    ("alone_held2_mv", "no line high: move of held column 2 (mV)"),
+    ("alone_g_low_v", "no line high: lowest g in the slot (V)"),
+    ("twin_alone_g_low_v", "lowest g in the twin slot (V)"),
+    ("after_alone_change_mv", "next slot, change against its twin (mV)"),
 )
 ERROR_LIMIT_MV = 5.0
 
@@ -337,6 +358,37 @@ def level_text(records):
             + rows_table(folder, "benches/calibration_level.toml", set()))
 
 
+def shared_rules_text(records):
+    """The record of make shared-rules: the broken slots against their twins, at tt."""
+    folder = Path(records) / "shared_rules"
+    found = bench_figures(folder, "shared_rules", "tt")
+    stamp = datetime.fromtimestamp((folder / "spec" / "shared_rules" / "tt" / "run.log").stat().st_mtime,
+                                   timezone.utc)
+    lines = [[words, number(figure({"tt": found}, "tt", name))] for name, words in SHARED_RULES]
+    return ([f"`make shared-rules` (benches/shared_rules.toml at tt, {source(folder, 'shared_rules')}), "
+             f"finished {stamp:%Y-%m-%d %H:%M} UTC.", ""] + table(["figure", "tt"], lines))
+
+
+def shared_records_text(records):
+    """The record of make shared-offset: the shared offset bench's rows over its own mismatch samples."""
+    folder = Path(records) / "shared_offset"
+    rows, _ = read_config("signoff/shared.toml")
+    values = read_values(folder)
+    stamp = datetime.fromtimestamp((folder / "spec" / "values.csv").stat().st_mtime, timezone.utc)
+    lines = []
+    for row in rows:
+        if not row["figure"].startswith("shared_offset."):
+            continue
+        found = values.get(row["name"], {}).get("tt")
+        if not found:
+            raise DatasheetError(f"row {row['name']} has no value in {folder}")
+        lines.append([row["name"], limit(row), worst(row, found), str(len(found)) if len(found) > 1 else "sigma",
+                      source(folder, "shared_offset")])
+    return ([f"`make shared-offset` (signoff sim signoff/shared.toml shared_offset at tt, 24 samples, seed 1), "
+             f"finished {stamp:%Y-%m-%d %H:%M} UTC.", ""]
+            + table(["row", "limit", "worst of the samples, or sigma", "samples", "source"], lines))
+
+
 def records_text(folder):
     text = []
     for name in ("linearity", "calibration"):
@@ -347,16 +399,8 @@ def records_text(folder):
     return text
 
 
-def rows_text(runs, pending):
+def config_rows_text(runs, pending, sections):
     text = []
-    sections = (
-        ("column", "signoff/column.toml", "Rows of the column"),
-        ("core", "signoff/core.toml", "Drawn core alone"),
-        ("cmp_preamp", "signoff/cmp_preamp.toml", "Drawn preamp alone"),
-        ("cmp_latch", "signoff/cmp_latch.toml", "Drawn latch alone"),
-        ("bias", "signoff/bias.toml", "Drawn bias alone"),
-        ("crossed", "signoff/crossed.toml", "Crossed corners"),
-    )
     for name, config, title in sections:
         folder = Path(runs) / name
         state, stamp = verdict(folder)
@@ -366,10 +410,40 @@ def rows_text(runs, pending):
     return text
 
 
+def rows_text(runs, pending):
+    return config_rows_text(runs, pending, (
+        ("column", "signoff/column.toml", "Rows of the column"),
+        ("core", "signoff/core.toml", "Drawn core alone"),
+        ("cmp_preamp", "signoff/cmp_preamp.toml", "Drawn preamp alone"),
+        ("cmp_latch", "signoff/cmp_latch.toml", "Drawn latch alone"),
+        ("bias", "signoff/bias.toml", "Drawn bias alone"),
+        ("crossed", "signoff/crossed.toml", "Crossed corners"),
+    ))
+
+
+def shared_rows_text(runs, pending):
+    return config_rows_text(runs, pending, (
+        ("shared", "signoff/shared.toml", "Rows of the shared channel"),
+        ("demux", "signoff/demux.toml", "Drawn demux alone"),
+    ))
+
+
+def shared_area_table(runs):
+    """Area per column of the shared channel against the plain one, as the sums of the drawn blocks."""
+    plain = sum(report_figure(Path(runs) / block, f"{block}.area_um2") for block in BLOCKS)
+    demux = report_figure(Path(runs) / "demux", "demux.area_um2")
+    shared = plain + demux
+    return table(["channel", "blocks", "area (um2)", "area per column (um2)"], [
+        ["plain", "core, cmp_preamp, cmp_latch, bias", number(plain), number(plain)],
+        ["shared", "the same with demux", number(shared), number(shared / 3)],
+    ])
+
+
 # The README gives the locked rows, the project rows of the comparator, the input gate and the
 # calibration level, and the rows of each drawn block alone.
 README_ROWS = ("threshold_sigma", "comparator_noise", "input_gate_low", "cmp_out_peak_start")
 BLOCKS = ("core", "cmp_preamp", "cmp_latch", "bias")
+SHARED_CONFIGS = ("shared", "demux")
 
 
 def results_markdown(runs):
@@ -381,6 +455,7 @@ def results_markdown(runs):
     column = Path(runs) / "column"
     chosen = [(column, rows + project)]
     chosen += [(Path(runs) / block, read_config(f"signoff/{block}.toml")[0]) for block in BLOCKS]
+    chosen += [(Path(runs) / name, read_config(f"signoff/{name}.toml")[0]) for name in SHARED_CONFIGS]
     lines = ["| row | limit | " + " | ".join(corners) + " | source |", "|---" * (len(corners) + 3) + "|"]
     for folder, table_rows in chosen:
         values = read_values(folder)
@@ -391,7 +466,7 @@ def results_markdown(runs):
             cells = [worst(row, found[corner]) if corner in found else "" for corner in corners]
             lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells)
                          + f" | {source(folder, row['figure'].split('.')[0], row['figure'])} |")
-    names = ("column",) + BLOCKS + ("crossed",)
+    names = ("column",) + BLOCKS + ("crossed",) + SHARED_CONFIGS
     stamps = [verdict(Path(runs) / name) for name in names]
     lines += ["", "Verdicts of the same CI run, " + f"{stamps[0][1]:%Y-%m-%d}: "
               + ", ".join(f"{name} SIGNOFF {state}" for name, (state, _) in zip(names, stamps)) + "."]
@@ -410,6 +485,10 @@ def regions(runs, records):
         "further": lambda: further_table(column, corners),
         "area": lambda: area_table(runs),
         "levels": lambda: level_text(records),
+        "shared_rows": lambda: shared_rows_text(runs, pending_rows()),
+        "shared_area": lambda: shared_area_table(runs),
+        "shared_rules": lambda: shared_rules_text(records),
+        "shared_records": lambda: shared_records_text(records),
     }
 
 

@@ -1313,6 +1313,139 @@ Liberty corners, one at a time, with a 5% derate early and late. The clock perio
 required 0.1 us before the clk edge that takes it, and trim and done 0.3 us after their edge, while ph_s
 is still high.
 
+Shared mode
+-----------
+
+A column of a micro-display is far narrower than the channel, so one calibrated channel can serve three
+adjacent columns in turn, as a demultiplexed source driver does. The shared channel (cells/channel3.spice)
+is the plain channel's four blocks with one more drawn leaf, the demultiplexer (cells/demux.spice). The core
+drives bus, with its out and fb both on bus, and three equal sg13_hv transmission gates SD0 to SD2 connect
+bus to the columns. Each column gets one 4 us slot of a line and then holds its level on its own line
+capacitance until the end of the line. The comparator reads out0 behind SD0, so the charge that SOUT, SFB
+and SD0 leave on column 0 at the calibration level is inside every decision and is trimmed.
+
+.. code-block:: text
+
+    in ──> core ── bus ─┬─SD0── out0 ──2k── 5p ──> comparator's out input
+         (out, fb)      ├─SD1── out1 ──2k── 5p
+                        └─SD2── out2 ──2k── 5p
+    sel_k, ph_f ──> NAND, inverter ──> SDk closed only while both are high
+
+Each SDk is 2 um NMOS and 4 um PMOS with half-size dummies on the column side, smaller than SAZ, so that
+a held column sees little of bus. The demux is drawn with the three switches as one slice repeated, bus
+contacted below the switches and each column above them, so bus and a column meet only across the
+switch's own gate.
+
+Pins of the shared channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shared channel has the plain channel's pins, with out replaced by three column outputs and three
+select inputs added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 16 58
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - out0, out1, out2
+     - output
+     - 0.5 to 2.5 V
+     - column lines, each 2 kOhm then 5 pF. The comparator reads out0
+   * - sel0, sel1, sel2
+     - input
+     - vdd
+     - column select, from the timing generator through 1 kOhm with 2 ns edges in every bench
+
+Timing generator rules
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - rule
+     - reason
+   * - sel0 alone is high in slots 1 to 8 after reset
+     - the calibration runs on column 0, whose held level the comparator reads
+   * - exactly one select line is high while ph_f is high, and the lines change only while ph_f is low
+       (the benches change them 0.2 us into a slot)
+     - a switch closes only inside ph_f, so two columns are never joined through bus
+   * - in carries the level of the column that the slot serves
+     - the channel samples in at the start of every slot
+
+The benches serve the columns in the order 0, 1, 2 from slot 9 on, one line a slot. The timing diagram
+below is from the shared channel bench at tt.
+
+.. image:: shared.png
+
+`make shared-rules` breaks the second rule on purpose at tt, after a normal calibration, and compares
+each broken slot with a twin slot of the same levels and history that keeps the rules. With two select
+lines high in one slot, the two columns charge-share at the rise of ph_f and the loop then drives both
+to the slot's level, so both end at the same value and the column that was not meant to be written loses
+its level. With no select line high, the loop drives bus alone and rests at its normal error, g stays in
+its normal range, and no held column moves. In both cases the next slot is unchanged.
+
+.. BEGIN GENERATED shared_rules
+
+.. END GENERATED shared_rules
+
+Figures of the shared mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shared channel bench calibrates on column 0 at 1.5 V (slots 1 to 8) and then writes four lines of
+three columns (slots 9 to 20). Over the four lines each column takes a full-scale rise, a full-scale
+fall and a one-code step, and bus steps by up to 2 V from slot to slot. A column's error is read at the
+end of its line, against the level written in its own slot, so the move of the held column is inside it.
+The shared offset bench calibrates each mismatch sample and then writes one line at 1.5 V, one with column
+0 at 0.5 V while columns 1 and 2 go to 2.5 V, and one the other way round. The difference between the
+columns of one channel is taken at one level, so that the spread of the error over the level does not
+count, and a column held while bus swings 2 V is compared with columns that were not. The demux alone is
+held to the capacitance from bus to a held column and to the move of each column as its switch opens.
+
+.. BEGIN GENERATED shared_rows
+
+.. END GENERATED shared_rows
+
+`make shared-offset` runs the shared offset bench with 24 further mismatch samples at tt and records it
+below, failures included.
+
+.. BEGIN GENERATED shared_records
+
+.. END GENERATED shared_records
+
+Limitations of the shared mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Select rules.** The channel does not check the select lines. Two lines high inside ph_f join their
+  columns, and the column that was not meant to be written takes the slot's level (section Timing
+  generator rules).
+- **Leakage of a held column.** At ff_hot a held column drifts by 3.4 to 4.3 uV/us (17 to 22 pA), four
+  times the 5 pA that the plan gave the off switch, mostly junction leakage of the column-side diffusions.
+  Over the two held slots of a line that is at most 39 uV (shared channel bench, demux schematic, 85 C). A
+  longer line time would scale it.
+- **Column difference and history.** The columns compared at one level were each written after a different
+  step (at 0.5 V column 0 follows a 1 V fall, column 1 a 2 V fall, column 2 no step), and that history
+  moves the column difference by up to 0.1 mV. It is part of what a panel shows, but it belongs to the
+  channel, not to one column.
+- **Held columns in the offset bench.** The offset bench never swings bus while column 1 holds, since
+  columns 1 and 2 share a level in each of its lines. The shared channel bench's held move covers columns 0
+  and 1 with 2 V swings both ways.
+- **Demux alone.** The demux bench holds bus through 1 kOhm, so it cannot show how SOUT and SDk open
+  together. SOUT opens on ph_f, one to two gate delays before SDk. The shared channel bench includes it.
+
+Area per column
+~~~~~~~~~~~~~~~
+
+The blocks are not yet placed together, so the areas below are the sums of the drawn blocks' own areas
+and leave out the wiring between them and trim_sar.
+
+.. BEGIN GENERATED shared_area
+
+.. END GENERATED shared_area
+
 Layout
 ------
 
@@ -1340,6 +1473,9 @@ below is the sum of the four and leaves out the wiring between them and trim_sar
    * - bias
      - mirror units of equal length in one row with end dummies, the PMOS diodes in a row of their own,
        rhigh resistors with nSD and EXTBlock added
+   * - demux
+     - the three switches with their gating as one slice drawn three times, bus contacted below the
+       switches and each column above them, a metal copy of the next slice's bus contact beside the last
 
 .. BEGIN GENERATED area (generated by doc/datasheet.py from the whole runs of make check; edit the script, not the tables)
 
@@ -1369,6 +1505,8 @@ below is the sum of the four and leaves out the wiring between them and trim_sar
 .. END GENERATED area
 
 .. image:: layout.png
+
+The demux (right) belongs to the shared channel only.
 
 Plots
 -----

@@ -1065,3 +1065,40 @@ Preamp layout
   remains is inside the 96 um pair (fn to tail1 about 26 fF).
 - **First pair with both ends alike.** ABBA repeated three times put M1 at both ends and 6 fF more from fn to
   tail1 than from fp. The units run ABBA ABBA BAAB between shorted end units.
+
+Shared mode
+-----------
+
+Demux layout
+~~~~~~~~~~~~
+
+- **Bus facing the columns across the contacts.** With contacts over the whole diffusion of each switch,
+  the metal on the bus and column contacts faced each other and the extracted capacitance from bus to a
+  held column was 0.38 fF. The contacts now cover the middle 0.6 um of the diffusion, bus is contacted and
+  routed below the switches and each column above them, and the capacitance is 0.14 fF against the
+  1.25 fF that the held move allows.
+- **Column 2 unlike the others.** The slice of SD2 had no neighbour on its right, and column 2 saw 0.015 fF
+  less from bus than columns 0 and 1. A metal-only copy of the next slice's bus contact now stands right of
+  the last slice, and the three columns are within 0.001 fF of each other.
+- **Shared drawing procedures.** The demux is the first block whose script sources the drawing procedures
+  from layout/draw.tcl instead of carrying its own copy. Every GDS now depends on layout/draw.tcl in the
+  Makefile, so an edit there redraws the blocks. The other four scripts still carry their copies.
+
+Shared benches
+~~~~~~~~~~~~~~
+
+- **Residual slot.** Slot 9 already writes 0.5 V into column 0, so its error is the error at 0.5 V and not
+  the residual of the calibration at 1.5 V. The shared channel bench reads the residual in slot 8, the
+  first whole slot after done as in the plain channel, and fails when slots 2, 3 and 8 are not at one level.
+- **History in the rules run.** A first version of the rules run held rst_n low and compared each broken
+  slot with the slot before it, and showed next-slot changes of +-0.25 mV at ff_hot that came from the
+  different bus history, not from the broken rule. Each broken slot now has a twin slot with the same
+  levels, columns and history that keeps the rules, and the next slots differ by less than 0.01 mV.
+- **Small figures taken for a missing prefix.** signoff refused the held move (0.011 mV) and the switches'
+  opening match (0.003 mV) as figures that seemed not to be printed in mV. Both benches list them in
+  as_printed.
+- **Leakage of a held column.** At ff_hot the held columns drift by 3.4 to 4.3 uV/us (17 to 22 pA), against
+  the 5 pA that the plan budgets for the off switch. At 0.5 V the column drifts up with bus at 2.5 V,
+  which points at junction leakage of the column-side diffusions, and column 0 drifts 3.7 uV/us more at
+  2.5 V from the comparator's side. The worst move over two held slots is 39 uV, inside the 0.5 mV of the
+  held-move row. Not changed.

@@ -217,7 +217,7 @@ Review of the whole channel drawn and the shared mode
 The plan's sections on drawing the comparator and bias, on the comparator's residual and on the shared
 mode were read against the specification and the built design by one reviewer with no part in them, by
 hand calculation from the netlists, the kit's model cards and the last whole run. Findings 19 to 21 belong
-to the shared mode, which is not built yet and stands in signoff/pending.
+to the shared mode.
 
 .. list-table::
    :header-rows: 1
@@ -250,22 +250,28 @@ to the shared mode, which is not built yet and stands in signoff/pending.
    * - 19
      - The shared benches would push CI past 30 minutes at 20 CPU-seconds a slot.
      - major
-     - Not built yet. The shared offset bench is to run 8 samples in CI and 20 or more as a make target,
-       with the budget redone from the measured cost of a channel3 slot.
-     - Not built yet (signoff/pending, channel3).
+     - The shared offset bench runs 8 samples in CI and `make shared-offset` records 24 more. A slot of the
+       shared channel was measured first (19.7 CPU-seconds at tt with the demux's schematic, about 20 to 25
+       with the drawn demux) and the CI budget was redone from it. The whole run stays over its aim, as
+       signoff/pending says (ci_time).
+     - The time and CPU-minutes of the last clean-clone run in the README.
    * - 20
      - The shared columns had no error budget, and the held move caps the bus-to-column capacitance at
        1.25 fF, less than SAZ's 1.3 fF in the drawn core.
      - minor
-     - Not built yet. The shared mode is to spend 1.0 mV of the measured margin, and each SDk is to be
-       drawn smaller than SAZ with bus kept away from the column lines.
-     - Not built yet (signoff/pending, demux and channel3).
+     - The shared mode spends 1.0 mV of the measured margin, 0.5 mV on the held move and 0.5 mV on the
+       level-dependent opening of SDk. Each SDk (2 um NMOS, 4 um PMOS) is smaller than SAZ, and the demux is
+       drawn with bus below the switches and each column above them, 0.14 fF from bus to a held column.
+     - Rows shared_error, shared_held_move (shared channel bench) and opening_spread (demux alone) in
+       signoff/shared.toml, and row demux_bus_coupling (extracted demux alone) in signoff/demux.toml, every
+       locked corner.
    * - 21
      - A column-difference row read on a line at one level cannot see the held move.
      - minor
-     - Not built yet. The shared offset bench is to add lines with column 0 at 0.5 V against 2.5 V on the
-       others, and the reverse.
-     - Not built yet (signoff/pending, channel3).
+     - The shared offset bench writes one line at 1.5 V, one with column 0 at 0.5 V while columns 1 and 2 go
+       to 2.5 V, and the reverse, and compares the columns at one level across those lines.
+     - Row shared_column_difference (every one of the 8 mismatch samples in CI and of the 24 of
+       `make shared-offset`).
    * - 22
      - Four times the input capacitance carries four times the charge when auto-zero closes slowly at
        power-up, which may raise the preamp outputs at the sg13_lv latch gates, and the noise line sits at

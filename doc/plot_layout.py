@@ -42,9 +42,9 @@ def main(png, layouts):
 
     # one row, bottoms aligned, every block at the same scale
     tallest = max(height for _, _, height, _ in pictures)
-    figure, axes = plt.subplots(1, len(pictures), figsize=(12, 6.5),
+    figure, axes = plt.subplots(1, len(pictures), figsize=(12, 6.5), squeeze=False,
                                 gridspec_kw={"width_ratios": [width for _, width, _, _ in pictures]})
-    for axis, (name, width, height, picture) in zip(axes, pictures):
+    for axis, (name, width, height, picture) in zip(axes[0], pictures):
         axis.imshow(picture, extent=(0, width + 2 * MARGIN_UM, 0, height + 2 * MARGIN_UM))
         axis.set_xlim(0, width + 2 * MARGIN_UM)
         axis.set_ylim(0, tallest + 2 * MARGIN_UM)
@@ -53,7 +53,7 @@ def main(png, layouts):
         axis.set_yticks([])
         for side in axis.spines.values():
             side.set_visible(False)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0, 1, 0.96))
     figure.savefig(png, dpi=110)
 
 

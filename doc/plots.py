@@ -28,6 +28,9 @@ LOAD_LABELS = {"1k_2p5": "1 kOhm, 2.5 pF", "2k_5p": "2 kOhm, 5 pF", "2k_10p": "2
                "900_12p": "900 Ohm, 12 pF"}
 SUPPLY_SIGNALS = ("column", "in_source", "vdd", "vddl")
 SUPPLY_SLOTS = 9
+SHARED_SIGNALS = ("column0", "column1", "column2", "in_source", "bus", "sel0", "sel1", "sel2", "vdd")
+SHARED_SLOTS = 20
+SHARED_WINDOW = (8, 14)  # last calibration slot and the first two lines
 DPI = 100
 
 
@@ -52,6 +55,8 @@ def netlist_of(folder):
     for parent in [folder, *folder.parents]:
         netlists = parent / "netlists"
         if all((netlists / f"{leaf}.spice").is_file() for leaf in CHANNEL):
+            if (netlists / "demux.spice").is_file():
+                return "extracted shared channel"
             return "extracted channel"
         if (netlists / "core.spice").is_file():
             return "extracted core"
@@ -142,6 +147,43 @@ def calibration_plot(channel, out):
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     caption(figure, source(channel, folder, "channel", ["tt"]))
     figure.savefig(out / "calibration.png", dpi=DPI)
+    plt.close(figure)
+
+
+# SHARED MODE
+
+def shared_plot(shared, out):
+    folder = run_folder(shared, "shared_channel", "tt")
+    wave = slots.load(folder / "slots.txt", SHARED_SIGNALS, SHARED_SLOTS)
+    first, last = SHARED_WINDOW
+    inside = (wave["time"] >= slots.slot_start(first)) & (wave["time"] <= last * SLOT)
+    time = wave["time"][inside] * 1e6
+    figure, axes = plt.subplots(2, 1, figsize=(8, 5.5), sharex=True, gridspec_kw={"height_ratios": (1, 2)})
+
+    # select lines stacked, each drawn at its own offset
+    for index in range(3):
+        line = wave[f"sel{index}"][inside] / wave["vdd"][inside]
+        axes[0].plot(time, 0.8 * line + 1.1 * (2 - index), linewidth=1.2)
+    axes[0].set_yticks([1.1 * (2 - index) + 0.4 for index in range(3)], [f"sel{index}" for index in range(3)])
+    axes[0].set_title("select lines and columns, calibration slot 8 and lines 1 and 2", fontsize=9)
+
+    axes[1].plot(time, wave["in_source"][inside], "k--", linewidth=1, label="input")
+    axes[1].plot(time, wave["bus"][inside], color="0.6", linewidth=0.8, label="bus")
+    for index in range(3):
+        axes[1].plot(time, wave[f"column{index}"][inside], linewidth=1.2, label=f"column {index}")
+    axes[1].set_ylabel("level (V)")
+    axes[1].set_xlabel("time (us)")
+    axes[1].legend(fontsize=7, ncol=5, loc="upper center")
+    for axis in axes:
+        for slot in range(first, last + 1):
+            axis.axvline(slots.slot_start(slot) * 1e6, color="0.8", linewidth=0.6)
+        axis.grid(True, axis="y", linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    text = source(shared, folder, "shared_channel", ["tt"])
+    if "shared" not in netlist_of(folder):
+        text = text.replace("extracted channel", "extracted channel with the demux's schematic")
+    caption(figure, text + "; thin lines at the slot boundaries")
+    figure.savefig(out / "shared.png", dpi=DPI)
     plt.close(figure)
 
 
@@ -295,11 +337,12 @@ def main(arguments):
     parser.add_argument("--channel", help="run folder with the channel bench at tt")
     parser.add_argument("--corners", help="run folder with the load bench at tt, ss_cold and ff_hot and supply_step at tt")
     parser.add_argument("--model", help="run folder with the model bench at tt, ss_cold and ff_hot")
+    parser.add_argument("--shared", help="run folder with the shared channel bench at tt")
     parser.add_argument("--linearity", help="folder with the 256-code records of make linearity")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
     options = parser.parse_args(arguments)
-    if not (options.channel or options.corners or options.model):
-        parser.error("give at least one of --channel, --corners and --model")
+    if not (options.channel or options.corners or options.model or options.shared):
+        parser.error("give at least one of --channel, --corners, --model and --shared")
 
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -312,6 +355,8 @@ def main(arguments):
             supply_plot(options.corners, out)
         if options.model:
             model_plot(options.model, options.linearity, out)
+        if options.shared:
+            shared_plot(options.shared, out)
     except (MeasurementError, PlotError, OSError) as error:
         print(f"plots: {error}")
         return 1

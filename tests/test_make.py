@@ -113,12 +113,23 @@ def test_setup_channel_builds_what_the_channel_bench_reads(clone):
     assert missing_steps(result.stdout, gds_files, library) == []
 
 
-def test_calibration_level_builds_what_it_reads(clone):
-    result = make(clone, "-n", "calibration-level")
+@pytest.mark.parametrize("target, config", [
+    ("calibration-level", "benches/calibration_level.toml"),
+    ("shared-offset", "signoff/shared.toml"),
+    ("shared-rules", "benches/shared_rules.toml"),
+])
+def test_records_build_what_they_read(clone, target, config):
+    result = make(clone, "-n", target)
     assert result.returncode == 0, result.stderr
-    gds_files = layouts(clone / "benches" / "calibration_level.toml")
+    gds_files = layouts(clone / config)
+    assert len(gds_files) >= 4
     library = cosim_library(clone / "benches" / "calibration_logic.spice")
     assert missing_steps(result.stdout, gds_files, library) == []
+
+
+def test_shared_records_simulate_the_drawn_demux(clone):
+    for config in ("signoff/shared.toml", "benches/shared_rules.toml"):
+        assert "build/layout/demux.gds" in layouts(clone / config)
 
 
 @pytest.mark.parametrize("target, first", [
@@ -134,14 +145,26 @@ def test_records_stop_without_a_whole_run(clone, target, first):
     assert not (clone / "build" / "records").exists()
 
 
-def test_datasheet_stops_without_the_calibration_level_record(tmp_path):
+RECORDS = {
+    "calibration-level": "build/records/calibration_level/report.json",
+    "shared-offset": "build/records/shared_offset/spec/values.csv",
+    "shared-rules": "build/records/shared_rules/spec/shared_rules/tt/run.log",
+}
+
+
+@pytest.mark.parametrize("absent", RECORDS)
+def test_datasheet_stops_without_a_record(tmp_path, absent):
     clone = fresh_clone(tmp_path)
     for config in (clone / "signoff").glob("*.toml"):
         if not config.name.endswith(".limits.toml"):
             report = clone / "build" / "signoff" / config.stem / "report.json"
             report.parent.mkdir(parents=True)
             report.write_text("{}")
+    for target, record in RECORDS.items():
+        if target != absent:
+            (clone / record).parent.mkdir(parents=True, exist_ok=True)
+            (clone / record).write_text("")
     result = make(clone, "datasheet")
     assert result.returncode != 0
-    assert "make calibration-level" in result.stdout
-    assert not (clone / "build" / "records").exists()
+    assert f"make {absent}" in result.stdout
+    assert "doc/plots.py" not in result.stdout

@@ -117,3 +117,41 @@ def test_source_of_the_core(tmp_path):
 def test_missing_run_fails(tmp_path, capsys):
     assert plots.main(["--corners", str(tmp_path), "--out", str(tmp_path)]) == 1
     assert "no run of load" in capsys.readouterr().out
+
+
+# SHARED MODE
+
+def shared_run(top, signals=plots.SHARED_SIGNALS, slots_run=plots.SHARED_SLOTS, demux=True):
+    (top / "netlists").mkdir(parents=True, exist_ok=True)
+    for leaf in plots.CHANNEL + (("demux",) if demux else ()):
+        (top / "netlists" / f"{leaf}.spice").write_text("")
+    run = top / "spec" / "shared_channel" / "tt"
+    run.mkdir(parents=True, exist_ok=True)
+    time = np.linspace(0, slots_run * SLOT, 2001)
+    columns = {name: np.full_like(time, 1.0) for name in signals if name != "time"}
+    lines = ["time " + " ".join(columns)]
+    lines += [f"{t:.6e} " + " ".join(f"{columns[name][i]:.4f}" for name in columns) for i, t in enumerate(time)]
+    (run / "slots.txt").write_text("\n".join(lines) + "\n")
+    (run / "run.log").write_text("")
+
+
+def test_shared_plot_is_written(tmp_path):
+    shared_run(tmp_path)
+    assert plots.main(["--shared", str(tmp_path), "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "shared.png").stat().st_size > 1000
+    assert plots.netlist_of(tmp_path / "spec" / "shared_channel" / "tt") == "extracted shared channel"
+
+
+def test_shared_run_without_demux_netlist_is_the_plain_channel(tmp_path):
+    shared_run(tmp_path, demux=False)
+    assert plots.netlist_of(tmp_path / "spec" / "shared_channel" / "tt") == "extracted channel"
+
+
+@pytest.mark.parametrize("signals, slots_run", [
+    (tuple(name for name in plots.SHARED_SIGNALS if name != "bus"), plots.SHARED_SLOTS),
+    (plots.SHARED_SIGNALS, 12),
+])
+def test_short_or_incomplete_shared_run_fails(tmp_path, signals, slots_run, capsys):
+    shared_run(tmp_path, signals, slots_run)
+    assert plots.main(["--shared", str(tmp_path), "--out", str(tmp_path)]) == 1
+    assert not (tmp_path / "shared.png").exists()

@@ -21,6 +21,15 @@ LTPS TFTs for TFT-LCDs" (section 2), moved to bulk CMOS with a cascoded sink and
  ibias ──> bias (vbn, vbnb, vcn, vcp, vbp)
 ```
 
+In the shared mode one calibrated channel drives three adjacent columns in turn, one slot each, through a
+demultiplexer. The comparator then reads column 0 behind its switch.
+
+```
+ in ──> core ── bus ─┬─SD0── out0 ──2k── 5p ──> comparator's out input
+      (out, fb)      ├─SD1── out1 ──2k── 5p
+                     └─SD2── out2 ──2k── 5p      SDk closed while sel_k and ph_f are high (demux)
+```
+
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the timing, every figure at each
 corner with its source, settling against load, the supply sensitivity and the supply quality that the error
 limit implies, the offset spread over many channels, the model and the plots.
@@ -82,7 +91,11 @@ its spread under mismatch and its noise, the lowest preamp input gate after cali
 sample's residual and calibration time), and reports the supply sensitivity, supply current and settling
 into a heavy column as stretch rows without a limit. Each drawn block has a configuration of its own with
 DRC, LVS and one or more rows on the block alone. signoff/crossed.toml holds nine crossings of process,
-supply, temperature and passives with the short benches. The datasheet lists all of them.
+supply, temperature and passives with the short benches. signoff/shared.toml holds the shared mode to its
+own rows at the locked corners: each column's error at the end of its line, settling, the move of a held
+column, power per column, calibration on column 0, the offset of each column and the difference between
+the columns of one channel over 8 mismatch samples, and the demux's switches alone. The datasheet lists all
+of them.
 
 ![The four drawn blocks of the channel](doc/layout.png)
 
@@ -101,7 +114,9 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 | `make logic`, `make flow` | `make setup` | the logic bench and reset test in Icarus, and the OpenROAD flow of trim_sar |
 | `make calibration-level` | `make setup` | builds trim_sar and the layouts, then calibrates the channel at 0.5 V and at 2.5 V at every corner (benches/calibration_level.toml), recorded in build/records/calibration_level; too long for CI |
 | `make linearity`, `make calibration` | `make setup check` | the model's records of all 256 codes and of 1000 drawn channels, from the last whole column run, in build/records |
-| `make datasheet` | `make setup check` and `make calibration-level` | the model's records, the plots and the datasheet's tables, from those runs |
+| `make shared-offset` | `make setup` | builds trim_sar and the layouts, then runs the shared offset bench with 24 mismatch samples at tt, recorded in build/records/shared_offset; too long for CI |
+| `make shared-rules` | `make setup` | the shared channel with the select rules broken (two lines high, then none) at tt, recorded in build/records/shared_rules for the datasheet |
+| `make datasheet` | `make setup check`, `make calibration-level`, `make shared-offset` and `make shared-rules` | the model's records, the plots and the datasheet's tables, from those runs |
 
 A target that reads runs it does not make stops at once and names the command to run first.
 
@@ -141,20 +156,20 @@ keeps 3.2 mV of margin to the limit at the worst corner. The comparator is withi
 
 | folder | contents |
 |---|---|
-| cells | one block a file as a SPICE subcircuit (core, cmp_preamp, cmp_latch, bias), with the levels comparator and channel |
+| cells | one block a file as a SPICE subcircuit (core, cmp_preamp, cmp_latch, bias, demux), with the levels comparator, channel and channel3 (the shared channel) |
 | rtl | trim_sar.sv and its single-vector wrapper for d_cosim |
-| benches | ngspice decks, dut.spice (the channel with trim_sar co-simulated in Verilator), slot_timing.spice, channel_run.spice and comparator_phases.spice (supplies, phases, column and run shared by the slot benches), channel_cal_low.spice and channel_cal_high.spice with calibration_level.toml (the recorded calibration at either end), threshold.spice and threshold_spread.spice (the comparator alone, sharing threshold_circuit.spice and threshold_search.spice), preamp_alone.spice, latch.spice and bias.spice (the drawn blocks alone), core_slot.spice, supply_step.spice and load.spice (the core alone), slots.py and load.py, which measure them, and logic/ (the SystemVerilog bench and reset test of trim_sar) |
+| benches | ngspice decks, dut.spice and dut3.spice (the plain and shared channels with trim_sar co-simulated in Verilator through calibration_logic.spice), slot_timing.spice, shared_timing.spice, buffer_phases.spice, channel_run.spice and comparator_phases.spice (supplies, phases, columns and run shared by the slot benches), shared_channel.spice and shared_offset.spice with shared.py and shared_offset.py (the shared mode), shared_rules.spice with shared_rules.toml (the select rules broken, recorded), demux_opening.spice with demux_opening.py and demux_coupling.spice (the demux alone), channel_cal_low.spice and channel_cal_high.spice with calibration_level.toml (the recorded calibration at either end), threshold.spice and threshold_spread.spice (the comparator alone, sharing threshold_circuit.spice and threshold_search.spice), preamp_alone.spice, latch.spice and bias.spice (the drawn blocks alone), core_slot.spice, supply_step.spice and load.spice (the core alone), slots.py and load.py, which measure them, and logic/ (the SystemVerilog bench and reset test of trim_sar) |
 | model | the model of errors and noise (equations.py), its block decks (decks.py), the model bench's command (bench.py) and the records (records.py) |
 | flow | config.mk, the SDC, the OpenROAD flow script of trim_sar and its figures |
-| layout | one Magic script a drawn block (core.tcl, cmp_preamp.tcl, cmp_latch.tcl, bias.tcl), each drawing its block from the kit's device generators |
-| signoff | column.toml with the locked column.limits.toml, one configuration a drawn block (core.toml, cmp_preamp.toml, cmp_latch.toml, bias.toml), crossed.toml (crossed corners) and pending |
+| layout | one Magic script a drawn block (core.tcl, cmp_preamp.tcl, cmp_latch.tcl, bias.tcl, demux.tcl), each drawing its block from the kit's device generators, and draw.tcl, the drawing procedures that demux.tcl sources |
+| signoff | column.toml with the locked column.limits.toml, one configuration a drawn block (core.toml, cmp_preamp.toml, cmp_latch.toml, bias.toml, demux.toml), crossed.toml (crossed corners), shared.toml (the shared mode) and pending |
 | tests | pytest for the measurement code, the model, the flow figures, the plots and the datasheet tables, with their cases and the planted fault patches |
 | doc | datasheet, design review, design notes, the plots and their scripts |
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it: the shared mode (one channel over
-three columns), the margins of the drawn channel, and the channel as one macro are not built, and the whole
-CI run costs more than its 30 minutes and 200 CPU-minutes (Simulation time). Every locked row is met at
-every corner on the extracted channel. The design notes and the datasheet's limitations list what is known
-and not fixed.
+signoff/pending lists what is not met or not built yet, and CI prints it: the margins of the drawn channel
+and the channel as one macro are not built, and the whole CI run costs more than its 30 minutes and 200
+CPU-minutes (Simulation time). Every locked row is met at every corner on the extracted channel, and every
+row of the shared mode on the extracted shared channel. The design notes and the datasheet's limitations
+list what is known and not fixed.
