@@ -1,8 +1,4 @@
-* LINE DRIVER
-.subckt line_driver line supply window enable
-Bdrive drive 0 V = v(supply) * v(window) * v(enable)
-Rsource drive line 1k
-.ends line_driver
+.include "$ROOT/benches/line_driver.spice"
 
 * COMPARATOR WINDOWS, ONE SLOT PERIOD
 * The comparator runs in the calibration window only, slots 1 to 8 after reset.

@@ -1,10 +1,6 @@
 coulee-column demux alone, each switch opening at 0.5, 1.5 and 2.5 V into its column
 
-* LINE DRIVER
-.subckt line_driver line supply window enable
-Bdrive drive 0 V = v(supply) * v(window) * v(enable)
-Rsource drive line 1k
-.ends line_driver
+.include "$ROOT/benches/line_driver.spice"
 
 * SUPPLY
 Vvdd vdd 0 PWL(0 0 50n {vdd})

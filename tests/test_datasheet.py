@@ -179,3 +179,62 @@ def test_area_table_needs_the_figure(tmp_path):
         write_report(tmp_path / block, "other", 1.0, 1.0)
     with pytest.raises(DatasheetError):
         datasheet.area_table(tmp_path)
+
+
+# SHARED MODE
+
+def test_shared_area_per_column_is_a_third_of_the_shared_sum(tmp_path):
+    for area, block in enumerate(datasheet.BLOCKS, start=1):
+        write_report(tmp_path / block, block, area * 1000.0, 10.0)
+    write_report(tmp_path / "demux", "demux", 2000.0, 1.0)
+    text = "\n".join(datasheet.shared_area_table(tmp_path))
+    plain, shared = text.split("   * - shared")
+    assert plain.split("   * - plain")[1].count("     - 10000") == 2
+    assert "     - 12000" in shared and "     - 4000" in shared
+
+
+def test_shared_area_needs_the_demux(tmp_path):
+    for block in datasheet.BLOCKS:
+        write_report(tmp_path / block, block, 1000.0, 10.0)
+    with pytest.raises(DatasheetError):
+        datasheet.shared_area_table(tmp_path)
+
+
+def test_shared_sources_name_the_demux(tmp_path):
+    netlists(tmp_path, ("core", "cmp_preamp", "cmp_latch", "bias"))
+    assert datasheet.source(tmp_path, "shared_channel") == "shared channel, extracted core, cmp_preamp, cmp_latch, bias"
+    netlists(tmp_path, ("demux",))
+    assert datasheet.source(tmp_path, "shared_offset") == "extracted shared channel"
+    assert datasheet.source(tmp_path, "demux_opening") == "extracted demux"
+
+
+def shared_offset_record(records, lines):
+    folder = records / "shared_offset"
+    write_values(folder, lines)
+    netlists(folder, datasheet.CHANNEL3)
+
+
+def test_shared_offset_record_gives_the_worst_sample(tmp_path):
+    lines = ["shared_offset_residual,tt sample 1,0.12,steps,configured",
+             "shared_offset_residual,tt sample 2,0.51,steps,configured",
+             "shared_column_difference,tt sample 1,0.17,mV,configured",
+             "shared_column_difference,tt sample 2,0.09,mV,configured",
+             "shared_offset_cal_slots,tt sample 1,7,slots,configured",
+             "shared_offset_cal_slots,tt sample 2,7,slots,configured"]
+    lines += [f"shared_offset_sigma{column},\"tt, sigma of 2 samples\",0.3{column},mV,configured" for column in range(3)]
+    shared_offset_record(tmp_path, lines)
+    text = "\n".join(datasheet.shared_records_text(tmp_path))
+    assert "0.51" in text.split("shared_offset_residual")[1].split("* -")[0]
+    assert "0.17" in text.split("shared_column_difference")[1].split("* -")[0]
+    assert "0.32" in text
+
+
+def test_shared_offset_record_with_a_row_missing_fails(tmp_path):
+    shared_offset_record(tmp_path, ["shared_offset_residual,tt sample 1,0.12,steps,configured"])
+    with pytest.raises(DatasheetError):
+        datasheet.shared_records_text(tmp_path)
+
+
+def test_shared_rules_record_missing_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.shared_rules_text(tmp_path)

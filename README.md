@@ -158,7 +158,7 @@ keeps 3.2 mV of margin to the limit at the worst corner. The comparator is withi
 |---|---|
 | cells | one block a file as a SPICE subcircuit (core, cmp_preamp, cmp_latch, bias, demux), with the levels comparator, channel and channel3 (the shared channel) |
 | rtl | trim_sar.sv and its single-vector wrapper for d_cosim |
-| benches | ngspice decks, dut.spice and dut3.spice (the plain and shared channels with trim_sar co-simulated in Verilator through calibration_logic.spice), slot_timing.spice, shared_timing.spice, buffer_phases.spice, channel_run.spice and comparator_phases.spice (supplies, phases, columns and run shared by the slot benches), shared_channel.spice and shared_offset.spice with shared.py and shared_offset.py (the shared mode), shared_rules.spice with shared_rules.toml (the select rules broken, recorded), demux_opening.spice with demux_opening.py and demux_coupling.spice (the demux alone), channel_cal_low.spice and channel_cal_high.spice with calibration_level.toml (the recorded calibration at either end), threshold.spice and threshold_spread.spice (the comparator alone, sharing threshold_circuit.spice and threshold_search.spice), preamp_alone.spice, latch.spice and bias.spice (the drawn blocks alone), core_slot.spice, supply_step.spice and load.spice (the core alone), slots.py and load.py, which measure them, and logic/ (the SystemVerilog bench and reset test of trim_sar) |
+| benches | ngspice decks, dut.spice and dut3.spice (the plain and shared channels with trim_sar co-simulated in Verilator through calibration_logic.spice), slot_timing.spice, shared_timing.spice, buffer_phases.spice, line_driver.spice, channel_run.spice and comparator_phases.spice (supplies, phases, columns and run shared by the slot benches), shared_channel.spice and shared_offset.spice with shared.py and shared_offset.py (the shared mode), shared_rules.spice with shared_rules.toml (the select rules broken, recorded), demux_opening.spice with demux_opening.py and demux_coupling.spice (the demux alone), channel_cal_low.spice and channel_cal_high.spice with calibration_level.toml (the recorded calibration at either end), threshold.spice and threshold_spread.spice (the comparator alone, sharing threshold_circuit.spice and threshold_search.spice), preamp_alone.spice, latch.spice and bias.spice (the drawn blocks alone), core_slot.spice, supply_step.spice and load.spice (the core alone), slots.py and load.py, which measure them, and logic/ (the SystemVerilog bench and reset test of trim_sar) |
 | model | the model of errors and noise (equations.py), its block decks (decks.py), the model bench's command (bench.py) and the records (records.py) |
 | flow | config.mk, the SDC, the OpenROAD flow script of trim_sar and its figures |
 | layout | one Magic script a drawn block (core.tcl, cmp_preamp.tcl, cmp_latch.tcl, bias.tcl, demux.tcl), each drawing its block from the kit's device generators, and draw.tcl, the drawing procedures that demux.tcl sources |
