@@ -382,11 +382,11 @@ def shared_records_text(records):
         found = values.get(row["name"], {}).get("tt")
         if not found:
             raise DatasheetError(f"row {row['name']} has no value in {folder}")
-        lines.append([row["name"], limit(row), worst(row, found), str(len(found)) if len(found) > 1 else "sigma",
-                      source(folder, "shared_offset")])
+        statistic = "sigma" if row.get("statistic") == "sigma" else f"worst of {len(found)} samples"
+        lines.append([row["name"], limit(row), statistic, worst(row, found), source(folder, "shared_offset")])
     return ([f"`make shared-offset` (signoff sim signoff/shared.toml shared_offset at tt, 24 samples, seed 1), "
              f"finished {stamp:%Y-%m-%d %H:%M} UTC.", ""]
-            + table(["row", "limit", "worst of the samples, or sigma", "samples", "source"], lines))
+            + table(["row", "limit", "statistic", "tt", "source"], lines))
 
 
 def records_text(folder):

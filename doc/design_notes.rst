@@ -1000,8 +1000,18 @@ CI time
     kept (threshold bench on the extracted comparator at the sources of 5d877ca, `signoff sim` of
     2026-12-20, and at reltol 1e-3 the nine crossed corners too, every row met).
 
+  - Every trial of a threshold search repeats the same first slot, so a run that branched after it
+    would save about 40% of the threshold benches. ngspice 45 writes a snapshot of a stopped transient
+    (snsave), but snload reloads the circuit file with its own control section, and in a small RC deck
+    no vectors were left after resume. Not pursued.
+
   The clean-clone run of 5d877ca took 33.1 minutes and 225 CPU-minutes (README). It is still over the
   30 minutes and the 200 CPU-minutes, so it stands in signoff/pending as ci_time. Not fixed.
+- **Cost of the shared mode.** A slot of the shared channel costs 19.7 CPU-seconds at tt with the demux's
+  schematic when run alone, and about 25 with the drawn demux among other runs (24 samples of
+  `make shared-offset`, 10,230 CPU-seconds for 408 slots on 8 cores). The shared benches add 60 slots of
+  the channel bench and 136 of the offset bench's 8 samples to each whole run, about 80 CPU-minutes by
+  that rate, and the demux alone adds seconds. They are not cut below what the rows need.
 
 Latch layout
 ~~~~~~~~~~~~
@@ -1098,7 +1108,7 @@ Shared benches
   opening match (0.003 mV) as figures that seemed not to be printed in mV. Both benches list them in
   as_printed.
 - **Leakage of a held column.** At ff_hot the held columns drift by 3.4 to 4.3 uV/us (17 to 22 pA), against
-  the 5 pA that the plan budgets for the off switch. At 0.5 V the column drifts up with bus at 2.5 V,
+  the 5 pA budgeted for the off switch. At 0.5 V the column drifts up with bus at 2.5 V,
   which points at junction leakage of the column-side diffusions, and column 0 drifts 3.7 uV/us more at
   2.5 V from the comparator's side. The worst move over two held slots is 39 uV, inside the 0.5 mV of the
   held-move row. Not changed.
