@@ -1624,7 +1624,8 @@ Limitations of the shared mode
   generator rules).
 - **Leakage of a held column.** At ff_hot a held column drifts by 3.4 to 4.3 uV/us (17 to 22 pA), four
   times the 5 pA budgeted for the off switch, mostly junction leakage of the column-side diffusions.
-  Over the two held slots of a line that is at most 39 uV (shared channel bench, demux schematic, 85 C). A
+  Over the two held slots of a line that is at most 39 uV (shared channel bench at ff_hot, 2026-12-20,
+  extracted channel with the demux's schematic). A
   longer line time would scale it.
 - **Column difference and history.** The columns compared at one level were each written after a different
   step (at 0.5 V column 0 follows a 1 V fall, column 1 a 2 V fall, column 2 no step), and that history

@@ -1084,7 +1084,7 @@ Demux layout
 
 - **Bus facing the columns across the contacts.** With contacts over the whole diffusion of each switch,
   the metal on the bus and column contacts faced each other and the extracted capacitance from bus to a
-  held column was 0.38 fF. The contacts now cover the middle 0.6 um of the diffusion, bus is contacted and
+  held column was 0.38 fF (demux_coupling bench on the extracted demux, 2026-12-20). The contacts now cover the middle 0.6 um of the diffusion, bus is contacted and
   routed below the switches and each column above them, and the capacitance is 0.14 fF against the
   1.25 fF that the held move allows.
 - **Column 2 unlike the others.** The slice of SD2 had no neighbour on its right, and column 2 saw 0.015 fF
@@ -1101,14 +1101,21 @@ Shared benches
   the residual of the calibration at 1.5 V. The shared channel bench reads the residual in slot 8, the
   first whole slot after done as in the plain channel, and fails when slots 2, 3 and 8 are not at one level.
 - **History in the rules run.** A first version of the rules run held rst_n low and compared each broken
-  slot with the slot before it, and showed next-slot changes of +-0.25 mV at ff_hot that came from the
+  slot with the slot before it, and showed next-slot changes of +-0.25 mV at ff_hot (demux schematic) that came from the
   different bus history, not from the broken rule. Each broken slot now has a twin slot with the same
   levels, columns and history that keeps the rules, and the next slots differ by less than 0.01 mV.
 - **Small figures taken for a missing prefix.** signoff refused the held move (0.011 mV) and the switches'
   opening match (0.003 mV) as figures that seemed not to be printed in mV. Both benches list them in
   as_printed.
-- **Leakage of a held column.** At ff_hot the held columns drift by 3.4 to 4.3 uV/us (17 to 22 pA), against
+- **Leakage of a held column.** At ff_hot the held columns drift by 3.4 to 4.3 uV/us (17 to 22 pA, shared
+  channel bench of 2026-12-20, extracted channel with the demux's schematic), against
   the 5 pA budgeted for the off switch. At 0.5 V the column drifts up with bus at 2.5 V,
   which points at junction leakage of the column-side diffusions, and column 0 drifts 3.7 uV/us more at
   2.5 V from the comparator's side. The worst move over two held slots is 39 uV, inside the 0.5 mV of the
   held-move row. Not changed.
+- **Opening match off by the step.** On the demux's schematic the switches' opening match read 0.011 mV at
+  tt, where the three switches are identical. A run at reltol 1e-5 with a 0.4 ns step gave 0.0003 mV, so
+  the figure was the step error of the bench's setting. On the extracted demux every move lies within
+  4 uV of that tighter run, and the bench keeps its setting.
+- **Layout plot of one block.** doc/plot_layout.py stopped with one GDS file, because matplotlib returns a
+  single axis for one subplot. It now asks for a grid in every case, and the titles keep room at the top.

@@ -251,8 +251,9 @@ to the shared mode.
      - The shared benches would push CI past 30 minutes at 20 CPU-seconds a slot.
      - major
      - The shared offset bench runs 8 samples in CI and `make shared-offset` records 24 more. A slot of the
-       shared channel was measured first (19.7 CPU-seconds at tt with the demux's schematic, about 20 to 25
-       with the drawn demux) and the CI budget was redone from it. The whole run stays over its aim, as
+       shared channel was measured first (19.7 CPU-seconds at tt with the demux's schematic, `signoff sim`
+       of 2026-12-20, and 23 to 24 with the drawn demux in the clean-clone CI run of 3f2cb0c) and the CI
+       budget was redone from it. The whole run stays over its aim, as
        signoff/pending says (ci_time).
      - The time and CPU-minutes of the last clean-clone run in the README.
    * - 20
@@ -261,7 +262,8 @@ to the shared mode.
      - minor
      - The shared mode spends 1.0 mV of the measured margin, 0.5 mV on the held move and 0.5 mV on the
        level-dependent opening of SDk. Each SDk (2 um NMOS, 4 um PMOS) is smaller than SAZ, and the demux is
-       drawn with bus below the switches and each column above them, 0.14 fF from bus to a held column.
+       drawn with bus below the switches and each column above them, 0.14 fF from bus to a held column
+       (extracted demux, CI run of 3f2cb0c).
      - Rows shared_error, shared_held_move (shared channel bench) and opening_spread (demux alone) in
        signoff/shared.toml, and row demux_bus_coupling (extracted demux alone) in signoff/demux.toml, every
        locked corner.

@@ -228,13 +228,7 @@ foreach pin $pins {
     set track [dict get $tracks $channel $net]
     wire m2 $x $y $x $track
     via via2 $x $track
-    set key "$row $channel $net"
-    if {[info exists span($key)]} {
-        lassign $span($key) low high
-        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}] $track]
-    } else {
-        set span($key) [list $x $x $track]
-    }
+    widen_span span "$row $channel $net" $x $track
 }
 # bus leaves on its track to the left edge
 lassign $span(switch\ gate\ bus) low high track

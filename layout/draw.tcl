@@ -61,6 +61,17 @@ proc pin {net layer x y {index ""}} {
     select clear
 }
 
+# Widens the span of a track, kept as {low high track} under key in the caller's array, to reach x
+proc widen_span {spans key x track} {
+    upvar $spans span
+    if {[info exists span($key)]} {
+        lassign $span($key) low high
+        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}] $track]
+    } else {
+        set span($key) [list $x $x $track]
+    }
+}
+
 # KIT DEVICES
 # Generated device cells, one for each set of parameters
 array set made {}

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from make_cases import write
+
 CASES = Path(__file__).resolve().parent
 SLOT = 4e-6
 SLOTS = 17
@@ -77,17 +79,6 @@ def shared_wave(time=None, errors=ERRORS, moves=MOVES, levels=LEVELS, done_at=DO
     for bit in range(5):
         wave[f"trim{bit}"] = np.where((codes >> bit) & 1, VDDL, 0.0)
     return wave
-
-
-def write(name, wave, rows=None):
-    names = list(wave)
-    data = np.column_stack([wave[signal] for signal in names])
-    if rows is not None:
-        data = data[rows]
-    with open(CASES / name, "w") as handle:
-        handle.write(" " + "".join(f"{signal:<16s}" for signal in names) + "\n")
-        for row in data:
-            handle.write("".join(f" {value: .8e}" for value in row) + " \n")
 
 
 def main():

@@ -188,9 +188,9 @@ The budget's lines overrun in the trim quantisation and the spread over the leve
 keeps 3.2 mV of margin to the limit at the worst corner. The comparator is within its line.
 
 The shared mode spends 1.0 mV of that margin, 0.5 mV on the move of a held column and 0.5 mV on the
-level-dependent part of the demux switch's opening. The same run measured a held move of at most 0.092 mV
-(ff_hot) and an opening spread of at most 0.087 mV on the demux alone, and the worst shared error is
-1.65 mV, at ff_hot.
+level-dependent part of the demux switch's opening. The same CI run measured a held move of at most
+0.092 mV (ff_hot, extracted shared channel) and an opening spread of at most 0.087 mV (extracted demux
+alone), and the worst shared error is 1.65 mV, at ff_hot (extracted shared channel).
 
 ## Repository
 
