@@ -137,9 +137,9 @@ def operating_points(vdd, vddl, states):
 WARM_UP_SLOTS = 2
 
 
-def injection(vdd, vddl, code, nets, levels=LEVELS, first=CALIBRATION_LEVEL):
+def injection(vdd, vddl, code, nets, levels=LEVELS, first=CALIBRATION_LEVEL, comparator=True):
     """Core and bias with a fixed code and the comparator as load, one slot a level after two slots
-    from a cold start."""
+    from a cold start. comparator=False leaves the comparator out."""
     sequence = [first] * WARM_UP_SLOTS + list(levels)
     points = [f"0 {first}"]
     for index in range(1, len(sequence)):
@@ -150,6 +150,17 @@ def injection(vdd, vddl, code, nets, levels=LEVELS, first=CALIBRATION_LEVEL):
     trims = {f"trim{bit}": vddl * value for bit, value in enumerate(bits(code))}
     trims["done"] = vddl
     probes = " ".join(f"v({node(net)})" for net in nets if node(net) != "0")
+    load = "\n".join([
+        "* The comparator phases run up to the end of the first level, as the calibration window of the",
+        "* channel runs up to the end of the sweep's first level. An auto-zero with en low leaves the input",
+        "* gates near 0.7 V, a falling step of in pulls them below vss, and their recovery loads in while",
+        "* the buffer samples.",
+        comparator_load("\n".join([
+            pulses("cmp_az", vdd, 2.0e-6, 1.45e-6, WARM_UP_SLOTS + 1),
+            pulses("cmp_sel", vdd, 3.47e-6, 0.51e-6, WARM_UP_SLOTS + 1),
+            pulses("cmp_clk", vddl, 3.93e-6, 0.04e-6, WARM_UP_SLOTS + 1),
+        ])),
+    ]) if comparator else ""
     return "\n".join([
         "* SUPPLIES AND REFERENCE",
         f"Vvdd vdd 0 PWL(0 0 50n {vdd})",
@@ -177,15 +188,7 @@ def injection(vdd, vddl, code, nets, levels=LEVELS, first=CALIBRATION_LEVEL):
         "Vin in_source 0 PWL(" + " ".join(points) + ")",
         "Rin in_source in 10k",
         CORE,
-        "* The comparator phases run up to the end of the first level, as the calibration window of the",
-        "* channel runs up to the end of the sweep's first level. An auto-zero with en low leaves the input",
-        "* gates near 0.7 V, a falling step of in pulls them below vss, and their recovery loads in while",
-        "* the buffer samples.",
-        comparator_load("\n".join([
-            pulses("cmp_az", vdd, 2.0e-6, 1.45e-6, WARM_UP_SLOTS + 1),
-            pulses("cmp_sel", vdd, 3.47e-6, 0.51e-6, WARM_UP_SLOTS + 1),
-            pulses("cmp_clk", vddl, 3.93e-6, 0.04e-6, WARM_UP_SLOTS + 1),
-        ])),
+        load,
         ".options method=gear reltol=1e-4 num_threads=1",
         "",
         ".control",
