@@ -11,14 +11,15 @@ Ven en_source 0 PWL(0 0 50n {vddl} 6u {vddl} 6.002u 0 12u 0 12.002u {vddl})
 Ren en_source en 1k
 
 * BIAS
-Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp bias
+Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp vcn2 bias
 
 * CORE OUTPUT STAGE IN ITS SAMPLING PHASE
-* SAZ ties g to o, so MD and MC source what MN sinks through MNC. x then sits one MC source
-* drop below vdd, and y one MNC source drop above vss, as vcp and vcn set them.
+* SAZ ties g to o, so MD and MC source what MN sinks through MNC and MNC2. x then sits one MC
+* source drop below vdd, y one MNC source drop above vss and z one MNC2 source drop below vcn2.
 XMD x o vdd vdd sg13_hv_pmos w=120u l=0.5u ng=8
 XMC o vcp x vdd sg13_hv_pmos w=240u l=1u ng=8
-XMNC o vcn y 0 sg13_hv_nmos w=60u l=1u ng=4
+XMNC2 o vcn2 z 0 sg13_hv_nmos w=60u l=1u ng=4
+XMNC z vcn y 0 sg13_hv_nmos w=60u l=1u ng=4
 XMN0 y vbn mn_source 0 sg13_hv_nmos w=12u l=1u
 XMN1 y vbn mn_source 0 sg13_hv_nmos w=12u l=1u
 XMN2 y vbn mn_source 0 sg13_hv_nmos w=12u l=1u
@@ -26,7 +27,7 @@ XMN3 y vbn mn_source 0 sg13_hv_nmos w=12u l=1u
 XMN4 y vbn mn_source 0 sg13_hv_nmos w=12u l=1u
 Vmn mn_source 0 0
 * boost units between boosts, with their drains low
-XMNB 0 vbnb 0 0 sg13_hv_nmos w=12u l=1u m=15
+XMNB 0 vbnb 0 0 sg13_hv_nmos w=12u l=1u m=25
 
 * PREAMP TAIL, PAIR AND LOADS IN AUTO-ZERO
 Vtail vdd tail_top 0
@@ -45,7 +46,7 @@ XMx2 outp outn 0 0 sg13_hv_nmos w=3.68u l=4u
 .options method=gear reltol=1e-4 num_threads=1
 
 .control
-save v(vdd) v(en) v(vbn) v(vbnb) v(vcn) v(vcp) v(vbp) v(x) v(y) v(o) i(Vmn) i(Vtail)
+save v(vdd) v(en) v(vbn) v(vbnb) v(vcn) v(vcp) v(vbp) v(vcn2) v(x) v(y) v(z) v(o) i(Vmn) i(Vtail)
 * Start from every node at zero, as at power-up
 tran 5n 20u 0 20n uic
 
@@ -58,6 +59,7 @@ meas tran mn_unit_settled avg mn_unit from=5u to=6u
 meas tran tail_settled avg tail from=5u to=6u
 meas tran x_drop_settled avg x_drop from=5u to=6u
 meas tran y_settled avg v(y) from=5u to=6u
+meas tran z_settled avg v(z) from=5u to=6u
 meas tran tail_low avg tail from=11u to=12u
 meas tran tail_again avg tail from=19u to=20u
 
@@ -69,6 +71,7 @@ let away = (abs(mn_unit - mn_unit_settled) gt 0.02 * mn_unit_settled)
 let away = away or (abs(tail - tail_settled) gt 0.02 * tail_settled)
 let away = away or (abs(x_drop - x_drop_settled) gt 0.01)
 let away = away or (abs(v(y) - y_settled) gt 0.01)
+let away = away or (abs(v(z) - z_settled) gt 0.01)
 let startup = vecmax(time * away * (time lt 6u))
 let tail_away = abs(tail - tail_settled) gt 0.02 * tail_settled
 let enable = vecmax((time - 12u) * tail_away * (time gt 12u))
@@ -94,6 +97,7 @@ echo "tail_off_na = $&tail_off_na"
 echo "tail_again_ua = $&tail_again_ua"
 echo "x_drop_v = $&x_drop_settled"
 echo "y_v = $&y_settled"
+echo "z_v = $&z_settled"
 let x_kick_mv = x_kick * 1000
 let y_kick_mv = y_kick * 1000
 echo "x_kick_mv = $&x_kick_mv"
@@ -106,6 +110,6 @@ if enable lt 6e-6
 end
 set wr_singlescale
 set wr_vecnames
-wrdata bias.txt v(vdd) v(en) v(vbn) v(vbnb) v(vcn) v(vcp) v(vbp) v(x) v(y) v(o) mn_unit tail
+wrdata bias.txt v(vdd) v(en) v(vbn) v(vbnb) v(vcn) v(vcp) v(vbp) v(vcn2) v(x) v(y) v(z) v(o) mn_unit tail
 .endc
 .end

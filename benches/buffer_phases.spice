@@ -10,7 +10,7 @@ Iibias vdd ibias PWL(0 0 50n 2u)
 Von on 0 1
 Vw_s w_s 0 PULSE(0 1 0 2n 2n 0.478u 4u)
 Vw_az w_az 0 PULSE(0 1 0 2n 2n 0.448u 4u)
-Vw_b w_b 0 PWL(0 0 2n 1 0.25u 1 0.252u 0 0.5u 0 0.502u 1 1u 1 1.002u 0 4u 0) r=0
+Vw_b w_b 0 PWL(0 0 2n 1 0.12u 1 0.122u 0 0.5u 0 0.502u 1 1u 1 1.002u 0 4u 0) r=0
 Vw_f w_f 0 PULSE(0 1 0.5u 2n 2n 3.248u 4u)
 Vw_clk w_clk 0 PULSE(0 1 0.1u 2n 2n 0.198u 4u)
 Vw_rst w_rst 0 PWL(0 0 0.2u 0 0.202u 1)

@@ -9,7 +9,7 @@ Rsource drive line 1k
 * BUFFER WINDOWS, ONE SLOT PERIOD
 Vw_s w_s 0 PULSE(0 1 0 2n 2n 0.478u 4u)
 Vw_az w_az 0 PULSE(0 1 0 2n 2n 0.448u 4u)
-Vw_b w_b 0 PWL(0 0 2n 1 0.25u 1 0.252u 0 0.5u 0 0.502u 1 1u 1 1.002u 0 4u 0) r=0
+Vw_b w_b 0 PWL(0 0 2n 1 0.12u 1 0.122u 0 0.5u 0 0.502u 1 1u 1 1.002u 0 4u 0) r=0
 Vw_f w_f 0 PULSE(0 1 0.5u 2n 2n 3.248u 4u)
 
 * BUFFER LINES
@@ -29,6 +29,6 @@ Ren 0 en 1k
 
 * CORE AND BIAS
 Iibias vdd ibias PWL(0 0 50n 2u)
-Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp bias
+Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp vcn2 bias
 Xcore vdd vddl 0 in out out o o g ph_s ph_az ph_f ph_b trim0 trim1 trim2 trim3 trim4 done
-+ vbn vbnb vcn vcp core
++ vbn vbnb vcn vcp vcn2 core

@@ -10,7 +10,7 @@ Vph_s ph_s_source 0 PULSE(0 {vdd} 0 2n 2n 0.478u 4u)
 Rph_s ph_s_source ph_s 1k
 Vph_az ph_az_source 0 PULSE(0 {vdd} 0 2n 2n 0.448u 4u)
 Rph_az ph_az_source ph_az 1k
-Vph_b ph_b_source 0 PWL(0 0 2n {vdd} 0.25u {vdd} 0.252u 0 0.5u 0 0.502u {vdd} 1u {vdd} 1.002u 0 4u 0) r=0
+Vph_b ph_b_source 0 PWL(0 0 2n {vdd} 0.12u {vdd} 0.122u 0 0.5u 0 0.502u {vdd} 1u {vdd} 1.002u 0 4u 0) r=0
 Rph_b ph_b_source ph_b 1k
 Vph_f ph_f_source 0 PULSE(0 {vdd} 0.5u 2n 2n 3.248u 4u)
 Rph_f ph_f_source ph_f 1k
@@ -35,9 +35,9 @@ Rin in_source in 10k
 * The bias block is not drawn. Its schematic is included here as the core's fixture, since a cell
 * listed without a layout leaves the row met on the schematic only.
 .include "$ROOT/cells/bias.spice"
-Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp bias
+Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp vcn2 bias
 Xcore vdd vddl 0 in out out o o g ph_s ph_az ph_f ph_b trim0 trim1 trim2 trim3 trim4 done
-+ vbn vbnb vcn vcp core
++ vbn vbnb vcn vcp vcn2 core
 Rline out column 2k
 Ccolumn column 0 5p
 

@@ -37,9 +37,9 @@ Cline far 0 5p
 Rbleed out target 1e12
 
 * DEVICE UNDER TEST
-Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp bias
+Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp vcn2 bias
 Xcore vdd vddl 0 in out fb o az g ph_s ph_az ph_f ph_b trim0 trim1 trim2 trim3 trim4 done
-+ vbn vbnb vcn vcp core
++ vbn vbnb vcn vcp vcn2 core
 
 * TIAN PROBES
 * Each probe is a 0 V source with a 0 A source into its loop side, so the loading at the break stays.

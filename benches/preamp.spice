@@ -6,7 +6,7 @@ Vddl vddl 0 {vddl}
 Ibias vdd ibias dc 2u
 Ven en_source 0 {vddl}
 Ren en_source en 1k
-Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp bias
+Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp vcn2 bias
 
 * INPUTS
 Vin in_source 0 1.5

@@ -13,7 +13,7 @@ Vddl vddl 0 {vddl}
 Ibias vdd ibias dc 2u
 Ven en_source 0 {vddl}
 Ren en_source en 1k
-Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp bias
+Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp vcn2 bias
 
 * INPUTS
 * out steps at 3.75 us, when the column is released, through the column's line

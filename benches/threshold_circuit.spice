@@ -29,7 +29,7 @@ Ccolumn column 0 5p
 Vdone done_source 0 0
 Rdone done_source done 1k
 Xinv_en en done vddl vss sg13g2_inv_1
-Xbias vdd vss ibias en vbn vbnb vcn vcp vbp bias
+Xbias vdd vss ibias en vbn vbnb vcn vcp vbp vcn2 bias
 Xcmp vdd vddl vss in out cmp_az cmp_sel cmp_clk en vbp dec comparator
 
 * The input gates of the preamp have no DC path, and 1 TOhm to ground lets the operating point converge.

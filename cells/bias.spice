@@ -1,4 +1,4 @@
-.subckt bias vdd vss ibias en vbn vbnb vcn vcp vbp
+.subckt bias vdd vss ibias en vbn vbnb vcn vcp vbp vcn2
 * REFERENCE AND NMOS LINES
 XMref ibias vbn vss vss sg13_hv_nmos w=12u l=1u                  $ unit, 2 uA near gm/Id 20, saturated at 0.2 V
 XRn ibias vbn vss rhigh w=0.5u l=20u                             $ gate filter, no DC drop
@@ -19,6 +19,12 @@ XMcpsink vcp vbn vss vss sg13_hv_nmos w=5u l=1u                  $ half unit nar
 XMcnsource vcn pdiode vdd vdd sg13_hv_pmos w=1u l=2u             $ half unit, 1 uA
 XMcn vcn vcn ndrop vss sg13_hv_nmos w=6u l=1u                    $ MNC at a tenth of its width and current
 XRcn ndrop vss vss rhigh w=0.5u l=62u                            $ 200 kOhm, 0.2 V at 1 uA
+
+* SECOND CASCODE GATE VCN2
+* A branch of its own, so that the kicks of MNC2's gate never reach vcn.
+XMcn2source vcn2 pdiode vdd vdd sg13_hv_pmos w=1u l=2u           $ half unit, 1 uA
+XMcn2a vcn2 vcn2 cn2_mid vss sg13_hv_nmos w=2u l=1u              $ two diodes, z ends well above y
+XMcn2b cn2_mid cn2_mid vss vss sg13_hv_nmos w=2u l=1u
 
 * PREAMP LINE VBP
 * vbp has a diode of its own, switched at its sink. Switching the vcn diode instead let the pull-up

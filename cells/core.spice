@@ -1,13 +1,16 @@
 .subckt core vdd vddl vss in out fb o az g ph_s ph_az ph_f ph_b trim0 trim1 trim2 trim3 trim4 done
-+ vbn vbnb vcn vcp
++ vbn vbnb vcn vcp vcn2
 
 * OUTPUT STAGE
+* In auto-zero o sits near g, 0.6 V below vdd. MNC2 takes that drain voltage off MNC, whose impact
+* ionisation and drain-induced current at a 2.8 V drain made the sampled current follow vdd.
 XMD x g vdd vdd sg13_hv_pmos w=120u l=0.5u ng=8         $ gm/Id near 20 at 10 uA
 XMC o vcp x vdd sg13_hv_pmos w=240u l=1u ng=8           $ MD's density at twice the length, for output resistance
-XMNC o vcn y vss sg13_hv_nmos w=60u l=1u ng=4           $ gm/Id near 20 at 10 uA, long for gain
+XMNC2 o vcn2 z vss sg13_hv_nmos w=60u l=1u ng=4         $ MNC's size, holds z near vcn2 - Vgs
+XMNC z vcn y vss sg13_hv_nmos w=60u l=1u ng=4           $ gm/Id near 20 at 10 uA, long for gain
 XMN y vbn vss vss sg13_hv_nmos w=12u l=1u m=5           $ five bias units, 10 uA
-XMNB boost vbnb vss vss sg13_hv_nmos w=12u l=1u m=15    $ fifteen bias units, 30 uA
-XSB y ph_b boost vss sg13_hv_nmos w=4u l=0.45u          $ drain switch, so the MNB gate never kicks vbnb
+XMNB boost vbnb vss vss sg13_hv_nmos w=12u l=1u m=25    $ 50 uA, g back from a full-scale rise within 0.12 us
+XSB y ph_b boost vss sg13_hv_nmos w=8u l=0.45u          $ drain switch, so the MNB gate never kicks vbnb
 
 * PHASE INVERTERS
 Xph_s_inv_p ph_s_n ph_s vdd vdd sg13_hv_pmos w=4u l=0.4u      $ switch gate loads stay under 100 fF

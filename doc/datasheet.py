@@ -37,6 +37,7 @@ BENCH_LEAVES = {
     "shared_rules": (CHANNEL3, "shared channel"),
     "demux_opening": (("demux",), "demux"),
     "demux_coupling": (("demux",), "demux"),
+    "held": (CHANNEL, "channel, held runs on core and bias"),
 }
 OTHER_SOURCES = {
     "logic": "RTL in Icarus",
@@ -349,6 +350,24 @@ def area_table(runs):
     return table(["block", "area (um2)", "wiring capacitance (fF)"], lines)
 
 
+HELD_FIGURES = (
+    ("code", "code"),
+    ("residual_steps", "residual at calibration (steps)"),
+    ("error_low_supply_mv", "held at 3.0 V, worst step (mV)"),
+    ("error_high_supply_mv", "held at 3.6 V, worst step (mV)"),
+    ("calibration_level_low_supply_mv", "held at 3.0 V, at 1.5 V (mV)"),
+    ("calibration_level_high_supply_mv", "held at 3.6 V, at 1.5 V (mV)"),
+)
+
+
+def held_table(folder):
+    """Each corner of calibration with its code and the errors of the held runs at the other temperature."""
+    _, corners = read_config("signoff/held.toml")
+    found = corner_figures(folder, "held", corners)
+    lines = [[corner, *[number(figure(found, corner, name)) for name, _ in HELD_FIGURES]] for corner in corners]
+    return table(["calibrated at", *[words for _, words in HELD_FIGURES]], lines)
+
+
 def level_text(records):
     """The record of make calibration-level: its verdict and rows."""
     folder = Path(records) / "calibration_level"
@@ -418,6 +437,7 @@ def rows_text(runs, pending):
         ("cmp_latch", "signoff/cmp_latch.toml", "Drawn latch alone"),
         ("bias", "signoff/bias.toml", "Drawn bias alone"),
         ("crossed", "signoff/crossed.toml", "Crossed corners"),
+        ("held", "signoff/held.toml", "Code held across the temperature range"),
     ))
 
 
@@ -466,7 +486,17 @@ def results_markdown(runs):
             cells = [worst(row, found[corner]) if corner in found else "" for corner in corners]
             lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells)
                          + f" | {source(folder, row['figure'].split('.')[0], row['figure'])} |")
-    names = ("column",) + BLOCKS + ("crossed",) + SHARED_CONFIGS
+    lines += ["", "The code held across the temperature range, worst of the twelve corners of calibration:", "",
+              "| row | limit | worst | calibrated at | source |", "|---|---|---|---|---|"]
+    held = Path(runs) / "held"
+    for row in read_config("signoff/held.toml")[0]:
+        found = read_values(held).get(row["name"], {})
+        if not found:
+            raise DatasheetError(f"row {row['name']} has no value in {held}")
+        corner = max(found, key=lambda name: max(found[name]))
+        lines.append(f"| {row['name']} | {limit(row)} | {worst(row, found[corner])} | {corner} | "
+                     f"{source(held, row['figure'].split('.')[0], row['figure'])} |")
+    names = ("column",) + BLOCKS + ("crossed", "held") + SHARED_CONFIGS
     stamps = [verdict(Path(runs) / name) for name in names]
     lines += ["", "Verdicts of the same CI run, " + f"{stamps[0][1]:%Y-%m-%d}: "
               + ", ".join(f"{name} SIGNOFF {state}" for name, (state, _) in zip(names, stamps)) + "."]
@@ -484,6 +514,7 @@ def regions(runs, records):
         "records": lambda: records_text(records),
         "further": lambda: further_table(column, corners),
         "area": lambda: area_table(runs),
+        "held": lambda: held_table(Path(runs) / "held"),
         "levels": lambda: level_text(records),
         "shared_rows": lambda: shared_rows_text(runs, pending_rows()),
         "shared_area": lambda: shared_area_table(runs),

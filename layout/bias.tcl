@@ -11,6 +11,7 @@ array set size {
     cpsink      {5 1 1}
     sink_dummy  {12 1 1}
     cn          {6 1 1}
+    cn2         {2 1 1}
     vbp_switch  {2 0.45 1}
     lsn         {2 0.45 1}
     invn        {1 0.45 1}
@@ -147,11 +148,11 @@ set row_spec {
               gate_tracks {vss vbn}
               sd_tracks {vbp_stack vss ibias pdiode vcp}}
     other_n  {tie p supply vss tallest 6
-              gate_tracks {vcn - en enable_n}
-              sd_tracks {ndrop vcn vss vbp vbp_stack enable_n enable_p}}
+              gate_tracks {vcn cn2_mid vcn2 - en enable_n}
+              sd_tracks {ndrop vcn cn2_mid vcn2 vss vbp vbp_stack enable_n enable_p}}
     diode_p  {tie n supply vdd tallest 2
               gate_tracks {pdiode vdd vbp}
-              sd_tracks {vbp vdd pdiode vcn}}
+              sd_tracks {vbp vdd pdiode vcn vcn2}}
     other_p  {tie n supply vdd tallest 12
               gate_tracks {vcp - - enable_p enable_n}
               sd_tracks {vcp pdrop vdd vbp enable_n enable_p}}
@@ -196,8 +197,10 @@ mos mirror_n XMvbp_sink hv_nmos vbp_sink vbp_stack vbn vss
 mos mirror_n XMcpsink hv_nmos cpsink vcp vbn vss
 mos mirror_n dummy_nb hv_nmos sink_dummy vss vss vss
 
-# VCN DIODE, VBP SWITCH AND ENABLE, NMOS
+# VCN AND VCN2 DIODES, VBP SWITCH AND ENABLE, NMOS
 mos other_n XMcn hv_nmos cn vcn vcn ndrop
+mos other_n XMcn2a hv_nmos cn2 vcn2 vcn2 cn2_mid
+mos other_n XMcn2b hv_nmos cn2 cn2_mid cn2_mid vss
 mos other_n XMvbp_switch hv_nmos vbp_switch vbp en vbp_stack
 mos other_n XMlsn hv_nmos lsn enable_n en vss
 mos other_n XMinvn hv_nmos invn enable_p enable_n vss
@@ -207,6 +210,7 @@ mos diode_p dummy_pa hv_pmos diode_dummy vdd vdd vdd
 mos diode_p XMvbp_diode hv_pmos vbp_diode vbp vbp vdd
 mos diode_p XMpdiode hv_pmos pdiode pdiode pdiode vdd
 mos diode_p XMcnsource hv_pmos cnsource vcn pdiode vdd
+mos diode_p XMcn2source hv_pmos cnsource vcn2 pdiode vdd
 mos diode_p dummy_pb hv_pmos diode_dummy vdd vdd vdd
 
 # VCP DIODE AND ENABLE, PMOS
@@ -241,7 +245,7 @@ foreach row $row_order {
 # the rows outwards ("-" leaves a place empty). The nets that swing with en stand nearest the rows,
 # apart from each other, and vdd separates them from the bias lines. On the first cut, with vcp
 # between vcn and vbp and pdrop beside enable_n, en falling kicked vcp by 20 mV.
-set field_order {enable_p - enable_n - en vbp_stack vbp - vdd pdrop vcp pdiode vcn ndrop vss ibias vbn vbnb}
+set field_order {enable_p - enable_n - en vbp_stack vbp - vdd pdrop vcp pdiode vcn cn2_mid vcn2 ndrop vss ibias vbn vbnb}
 set field_nets {}
 set spine_x [dict create]
 set k 0
@@ -371,7 +375,7 @@ foreach net $field_nets {
 }
 
 # PORTS
-set ports {vdd vss ibias en vbn vbnb vcn vcp vbp}
+set ports {vdd vss ibias en vbn vbnb vcn vcp vbp vcn2}
 set index 1
 foreach net $ports {
     set x [dict get $spine_x $net]

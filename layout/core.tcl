@@ -5,9 +5,10 @@ array set size {
     MD          {120 0.5 8}
     MC          {240 1 16}
     MNC         {60 1 4}
+    MNC2        {60 1 4}
     MN_unit     {12 1 1}
     MNB_unit    {12 1 1}
-    SB          {4 0.45 1}
+    SB          {8 0.45 1}
     inv_p       {4 0.4 1}
     inv_n       {2 0.45 1}
     late_p      {1 0.8 1}
@@ -47,7 +48,7 @@ array set extra {
     saz_p {viasrc 0 viadrn 0}
 }
 set mn_units 5
-set mnb_units 15
+set mnb_units 25
 set plate_size 20.8            ;# CS and CG plates
 set cap_x 0.0                  ;# centre of the trim array
 set series_x 23.0              ;# series pairs, either side of the centre
@@ -186,8 +187,8 @@ proc mos {row name kind sizename drain gate source} {
 set row_order {out_n out_p switch_n switch_p logic_n logic_p}
 set row_spec {
     out_n {tie p supply vss tallest 15
-           gate_tracks {ph_b - vcn - vbn - vbnb}
-           sd_tracks {o - y boost - vss}}
+           gate_tracks {ph_b - vcn2 - vcn - vbn - vbnb}
+           sd_tracks {o - z - y boost - vss}}
     out_p {tie n supply vdd tallest 15
            gate_tracks {g - vcp}
            sd_tracks {vdd x o}}
@@ -238,11 +239,12 @@ foreach row $row_order {
 set transistor_top $level
 
 # OUTPUT STAGE
-# MNC and MC stand at the left end, next to the o spine. The MN and MNB units alternate so that
-# both mirrors see the same gradient.
-mos out_n MNC hv_nmos MNC o vcn y
+# MNC2, MNC and MC stand at the left end, next to the o spine. The MN and MNB units alternate so
+# that both mirrors see the same gradient.
+mos out_n MNC2 hv_nmos MNC2 o vcn2 z
 set after_cascode $cursor(out_n)
-set pattern {B N B B B N B B B N B B B B N B B B N B}
+mos out_n MNC hv_nmos MNC z vcn y
+set pattern {B B N B B B B B N B B B B B N B B B B B B N B B B B B N B B}
 set n_index 0
 set b_index 0
 foreach unit $pattern {
@@ -366,9 +368,12 @@ foreach net $field_nets {
     incr k
 }
 
-# ph_b, vcn, vcp and az take their spines beside their devices, so that their tracks stay short.
+# ph_b, vcn2, vcn, vcp and az take their spines beside their devices, so that their tracks stay
+# short. vcn2 and vcn share the gap between MNC2 and MNC, because a vcn spine after MNC would
+# stand within 0.45 um of the plate0 spine.
 dict set spine_x ph_b [list [expr {$cursor(out_n) - 0.75}]]
-dict set spine_x vcn [list [expr {$after_cascode - 0.75}]]
+dict set spine_x vcn2 [list [expr {$after_cascode - 0.75 - $spine_pitch / 2.0}]]
+dict set spine_x vcn [list [expr {$after_cascode - 0.75 + $spine_pitch / 2.0}]]
 dict set spine_x vcp [list [expr {$after_mc - 0.75}]]
 dict set spine_x az [list [expr {max($cursor(switch_n), $cursor(switch_p)) - 0.75}]]
 
@@ -700,7 +705,7 @@ dict for {net xs} $spine_x {
 }
 
 # PORTS
-set ports {vdd vddl vss in out fb o az g ph_s ph_az ph_f ph_b trim0 trim1 trim2 trim3 trim4 done vbn vbnb vcn vcp}
+set ports {vdd vddl vss in out fb o az g ph_s ph_az ph_f ph_b trim0 trim1 trim2 trim3 trim4 done vbn vbnb vcn vcp vcn2}
 set index 1
 foreach net $ports {
     set x [lindex [dict get $spine_x $net] 0]

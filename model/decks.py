@@ -6,7 +6,7 @@ SLOT = 4e-6
 
 # Ports of the core and the deck nodes that the fixtures tie them to
 CORE_PORTS = ("vdd vddl vss in out fb o az g ph_s ph_az ph_f ph_b trim0 trim1 trim2 trim3 trim4 done "
-              "vbn vbnb vcn vcp").split()
+              "vbn vbnb vcn vcp vcn2").split()
 FIXTURE_NODES = {"vss": "0", "fb": "out", "az": "o"}
 
 
@@ -19,9 +19,9 @@ def node(net):
 
 CORE = """
 * CORE, BIAS AND COLUMN
-Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp bias
+Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp vcn2 bias
 Xcore vdd vddl 0 in out out o o g ph_s ph_az ph_f ph_b trim0 trim1 trim2 trim3 trim4 done
-+ vbn vbnb vcn vcp core
++ vbn vbnb vcn vcp vcn2 core
 Rline out column 2k
 Ccolumn column 0 5p
 """
@@ -172,7 +172,7 @@ def injection(vdd, vddl, code, nets, levels=LEVELS, first=CALIBRATION_LEVEL, com
         "Rph_s ph_s_source ph_s 1k",
         f"Vph_az ph_az_source 0 PULSE(0 {vdd} 0 2n 2n 0.448u 4u)",
         "Rph_az ph_az_source ph_az 1k",
-        f"Vph_b ph_b_source 0 PWL(0 0 2n {vdd} 0.25u {vdd} 0.252u 0 0.5u 0 0.502u {vdd} 1u {vdd} "
+        f"Vph_b ph_b_source 0 PWL(0 0 2n {vdd} 0.12u {vdd} 0.122u 0 0.5u 0 0.502u {vdd} 1u {vdd} "
         "1.002u 0 4u 0) r=0",
         "Rph_b ph_b_source ph_b 1k",
         f"Vph_f ph_f_source 0 PULSE(0 {vdd} 0.5u 2n 2n 3.248u 4u)",
@@ -304,7 +304,7 @@ def comparator_noise(vdd, vddl):
         "Ccolumn column 0 5p",
         "",
         "* PREAMP, LATCH AND BIAS",
-        "Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp bias",
+        "Xbias vdd 0 ibias en vbn vbnb vcn vcp vbp vcn2 bias",
         "Xpre vdd 0 in out cmp_az cmp_sel en vbp outp outn outp outn cmp_preamp",
         "Xlat vddl 0 outp outn cmp_clk dec cmp_latch",
         "",

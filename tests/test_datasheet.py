@@ -238,3 +238,34 @@ def test_shared_offset_record_with_a_row_missing_fails(tmp_path):
 def test_shared_rules_record_missing_fails(tmp_path):
     with pytest.raises(DatasheetError):
         datasheet.shared_rules_text(tmp_path)
+
+
+# CODE HELD ACROSS THE TEMPERATURE RANGE
+
+def held_runs(folder, skip=None):
+    _, corners = datasheet.read_config("signoff/held.toml")
+    for index, corner in enumerate(corners):
+        run = folder / "spec" / "held" / corner
+        run.mkdir(parents=True)
+        figures = {"code": 16 + index % 3, "residual_steps": 0.25, "error_low_supply_mv": 1.0 + index / 10,
+                   "error_high_supply_mv": 2.0 + index / 10, "calibration_level_low_supply_mv": -0.5,
+                   "calibration_level_high_supply_mv": 0.75}
+        if corner == skip:
+            figures.pop("error_high_supply_mv")
+        (run / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    return corners
+
+
+def test_held_table_gives_each_corner_of_calibration(tmp_path):
+    corners = held_runs(tmp_path)
+    text = "\n".join(datasheet.held_table(tmp_path))
+    last = text.split(f"* - {corners[-1]}")[1]
+    assert [line.split("- ")[1] for line in last.strip().splitlines()[:6]] == \
+        ["18", "0.25", "2.10", "3.10", "-0.50", "0.75"]
+
+
+def test_held_table_with_a_figure_missing_fails(tmp_path):
+    corners = held_runs(tmp_path, skip="ss_hot_low")
+    assert "ss_hot_low" in corners
+    with pytest.raises(DatasheetError):
+        datasheet.held_table(tmp_path)

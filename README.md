@@ -14,11 +14,11 @@ LTPS TFTs for TFT-LCDs" (section 2), moved to bulk CMOS with a cascoded sink and
            s ══CS══ g ┤MD  sg13_hv pmos, source vdd    │
  fb ──SFB──┘    ║     │MC  cascode on vcp              │
              CG,trim  o──SOUT── out ──2k── 5p (column) │
-             SAZ: g─o │MNC cascode on vcn              │
-                      │MN  10 uA sink, MNB 30 uA boost │
+             SAZ: g─o │MNC2, MNC cascodes on vcn2, vcn │
+                      │MN  10 uA sink, MNB 50 uA boost │
                       └────────────────────────────────┘
  in, out ──> cmp_preamp (AC-coupled, two stages in one auto-zero loop, hv) ──> cmp_latch (lv) ──dec──> trim_sar ──trim[4:0]──> core
- ibias ──> bias (vbn, vbnb, vcn, vcp, vbp)
+ ibias ──> bias (vbn, vbnb, vcn, vcp, vbp, vcn2)
 ```
 
 In the shared mode one calibrated channel drives three adjacent columns in turn, one slot each, through a
@@ -107,7 +107,9 @@ its spread under mismatch and its noise, the lowest preamp input gate after cali
 sample's residual and calibration time), and reports the supply sensitivity, supply current and settling
 into a heavy column as stretch rows without a limit. Each drawn block has a configuration of its own with
 DRC, LVS and one or more rows on the block alone. signoff/crossed.toml holds nine crossings of process,
-supply, temperature and passives with the short benches. signoff/shared.toml holds the shared mode to its
+supply, temperature and passives with the short benches. signoff/held.toml calibrates the channel at each
+end of the temperature and supply ranges on typical, slow and fast silicon, holds the code and runs the
+channel bench's steps at the other end of the temperature range, at both supply ends. signoff/shared.toml holds the shared mode to its
 own rows at the locked corners: each column's error at the end of its line, settling, the move of a held
 column, power per column, calibration on column 0, the offset of each column and the difference between
 the columns of one channel over 8 mismatch samples, and the demux's switches alone. The datasheet lists all
@@ -198,11 +200,11 @@ alone), and the worst shared error is 1.65 mV, at ff_hot (extracted shared chann
 |---|---|
 | cells | one block a file as a SPICE subcircuit (core, cmp_preamp, cmp_latch, bias, demux), with the levels comparator, channel and channel3 (the shared channel) |
 | rtl | trim_sar.sv and its single-vector wrapper for d_cosim |
-| benches | ngspice decks, dut.spice and dut3.spice (the plain and shared channels with trim_sar co-simulated in Verilator through calibration_logic.spice), slot_timing.spice, shared_timing.spice, buffer_phases.spice, line_driver.spice, channel_run.spice and comparator_phases.spice (supplies, phases, columns and run shared by the slot benches), shared_channel.spice and shared_offset.spice with shared.py and shared_offset.py (the shared mode), shared_rules.spice with shared_rules.toml (the select rules broken, recorded), demux_opening.spice with demux_opening.py and demux_coupling.spice (the demux alone), channel_cal_low.spice and channel_cal_high.spice with calibration_level.toml (the recorded calibration at either end), threshold.spice and threshold_spread.spice (the comparator alone, sharing threshold_circuit.spice and threshold_search.spice), preamp_alone.spice, latch.spice and bias.spice (the drawn blocks alone), core_slot.spice, supply_step.spice and load.spice (the core alone), slots.py and load.py, which measure them, and logic/ (the SystemVerilog bench and reset test of trim_sar) |
+| benches | ngspice decks, dut.spice and dut3.spice (the plain and shared channels with trim_sar co-simulated in Verilator through calibration_logic.spice), slot_timing.spice, shared_timing.spice, buffer_phases.spice, line_driver.spice, channel_run.spice and comparator_phases.spice (supplies, phases, columns and run shared by the slot benches), shared_channel.spice and shared_offset.spice with shared.py and shared_offset.py (the shared mode), shared_rules.spice with shared_rules.toml (the select rules broken, recorded), demux_opening.spice with demux_opening.py and demux_coupling.spice (the demux alone), channel_cal_low.spice and channel_cal_high.spice with calibration_level.toml (the recorded calibration at either end), threshold.spice and threshold_spread.spice (the comparator alone, sharing threshold_circuit.spice and threshold_search.spice), preamp_alone.spice, latch.spice and bias.spice (the drawn blocks alone), core_slot.spice, supply_step.spice and load.spice (the core alone), held.py (the code held across the temperature range: the offset bench's calibration, then the model's injection deck with the code held), slots.py and load.py, which measure them, and logic/ (the SystemVerilog bench and reset test of trim_sar) |
 | model | the model of errors and noise (equations.py), its block decks (decks.py), the model bench's command (bench.py) and the records (records.py) |
 | flow | config.mk, the SDC, the OpenROAD flow script of trim_sar and its figures |
 | layout | one Magic script a drawn block (core.tcl, cmp_preamp.tcl, cmp_latch.tcl, bias.tcl, demux.tcl), each drawing its block from the kit's device generators, and draw.tcl, the drawing procedures that demux.tcl sources |
-| signoff | column.toml with the locked column.limits.toml, one configuration a drawn block (core.toml, cmp_preamp.toml, cmp_latch.toml, bias.toml, demux.toml), crossed.toml (crossed corners), shared.toml (the shared mode) and pending |
+| signoff | column.toml with the locked column.limits.toml, one configuration a drawn block (core.toml, cmp_preamp.toml, cmp_latch.toml, bias.toml, demux.toml), crossed.toml (crossed corners), held.toml (the code held across the temperature range), shared.toml (the shared mode) and pending |
 | tests | pytest for the measurement code, the model, the flow figures, the plots and the datasheet tables, with their cases and the planted fault patches |
 | doc | datasheet, design review, design notes, the plots and their scripts |
 
