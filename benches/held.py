@@ -14,7 +14,7 @@ STEPS = (1.5078, 0.5, 2.5, 0.5, 0.5, 0.5078, 2.5, 2.4922, 1.5)  # the channel be
 SETTINGS = (r"\.temp\s", r"\.param\s+vdd\s*=", r"\.param\s+vddl\s*=")
 
 
-class HeldError(Exception):
+class HeldError(slots.MeasurementError):
     pass
 
 
@@ -104,7 +104,7 @@ def hold(env, code, temperature, supply):
     return step_errors(read_run(data))
 
 
-def main():
+def measure():
     try:
         env = spice.corner()
         env["folder"].mkdir(parents=True, exist_ok=True)
@@ -112,13 +112,13 @@ def main():
         temperature = other_end(env["temp"])
         calibration = calibrate(env)
         held = {supply: hold(env, calibration["code"], temperature, supply) for supply in SUPPLIES}
-        result = figures(calibration, held)
-    except (spice.SimulationError, slots.MeasurementError, HeldError, OSError) as error:
-        print(f"held: {error}")
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    except (spice.SimulationError, OSError) as error:
+        raise HeldError(str(error)) from None
+    return figures(calibration, held)
+
+
+def main():
+    return slots.report("held", measure)
 
 
 if __name__ == "__main__":

@@ -204,7 +204,9 @@ Electrical characteristics
 
 Every figure is judged at the three corners below, with the column load of 2 kOhm and 5 pF, ibias of 2 uA
 and the input fed through 10 kOhm. The passives follow the process (worst case for slow, best case for
-fast). The crossed corners of signoff/crossed.toml add the other ends of the ranges.
+fast). The crossed corners of signoff/crossed.toml add the other ends of the ranges, and
+signoff/held.toml holds a code found at one end of the temperature range at the other (section Code held
+across temperature and supply).
 
 .. list-table::
    :header-rows: 1
@@ -1077,7 +1079,8 @@ We draw these conclusions for the chip's supplies:
   full, so the column buffers need a quiet, well decoupled vdd of their own.
 - A slow drift of vdd after calibration counts only through the next-slot figure, so a drift across the
   whole 3.0 to 3.6 V range moves the error by that figure times 0.6 V, inside the margin, and the trim
-  need not be run again.
+  need not be run again. The held bench runs the code at the other supply end as well as at the other
+  temperature end (section Code held across temperature and supply).
 - vddl is far less critical, because its sensitivity is set by the code. At code 31 it would be about
   twice the figure at code 16 (scaled from the code, not simulated).
 - The vdd and vddl changes of one slot share the same margin.

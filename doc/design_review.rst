@@ -381,3 +381,8 @@ calculation. Neither part is built yet.
      - major
      - Not built yet.
      - Not built yet (signoff/pending, macro).
+   * - 33
+     - A code held from one temperature end to the other missed 5 mV (6.29 mV, slow silicon).
+     - major
+     - Sampling boost ends at 0.12 us with 50 uA; MNC2 holds MNC's drain in auto-zero.
+     - row held_error
