@@ -994,9 +994,9 @@ the untrimmed offset at 1.5 V. Their spread over the loads is the part that depe
 
 The falling step slows as the column grows, because the stage slews the column with the sink and the boost
 (60 uA). The rising step is limited by the sampling phase and changes less. The specified load settles
-well inside the 2.5 us limit at every corner. A heavier column than the specified one (900 Ohm into 12 pF,
-or 2 kOhm into 10 pF) can exceed 2.5 us at ff_hot, so such a panel needs a longer slot or a shorter boost
-than this IP uses. The channel with its calibration was run only with the specified load.
+well inside the 2.5 us limit at every corner, and so do the heavier columns of the table (900 Ohm into
+12 pF, and 2 kOhm into 10 pF), which take longest at ff_hot. The channel with its calibration was run only
+with the specified load.
 
 Supplies
 --------
@@ -1144,8 +1144,8 @@ the whole channel at 1.5 V at one corner, as the offset bench does, and then run
 code it found at the other end of the temperature range, at 3.0 V and at 3.6 V, through the channel
 bench's steps (slots 8 to 16). Its twelve corners are typical, slow and fast silicon with the passives of
 the locked corners, at -20 and 85 C and at either supply end, and each is named for where the channel
-calibrates. The held runs leave the disabled comparator out, which moved their errors by less than
-0.03 mV (design notes). Row held_error holds the worst step of both held runs to the 5 mV of the error row.
+calibrates. The held runs leave the disabled comparator out. In the one run made both ways it moved the
+errors by at most 0.024 mV (design notes). Row held_error holds the worst step of both held runs to the 5 mV of the error row.
 
 Two parts of the core keep the held code good across the range. The sampling boost ends at 0.12 us, so g
 and s have settled when SAZ opens at every temperature, and the error that the trim removes no longer
