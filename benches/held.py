@@ -11,7 +11,7 @@ TEMPERATURES = (-20.0, 85.0)  # ends of the specified range
 SUPPLIES = {"low": (3.0, 1.08), "high": (3.6, 1.32)}  # vdd and vddl at the ends of their ranges
 CALIBRATION_DECK = spice.ROOT / "benches" / "offset.spice"  # cold start, calibration at 1.5 V, eight slots
 STEPS = (1.5078, 0.5, 2.5, 0.5, 0.5, 0.5078, 2.5, 2.4922, 1.5)  # the channel bench's slots 8 to 16
-SETTINGS = (r"\.temp\s", r"\.param\s+vdd\s*=", r"\.param\s+vddl\s*=")
+SETTINGS = {".temp": r"\.temp\s", "vdd": r"\.param\s+vdd\s*=", "vddl": r"\.param\s+vddl\s*="}
 
 
 class HeldError(slots.MeasurementError):
@@ -29,18 +29,18 @@ def other_end(temperature):
 
 def retarget(header, temperature, vdd, vddl):
     """The corner's header at another temperature and supply, with its process and passives kept."""
-    values = (f".temp {temperature:g}", f".param vdd={vdd:g}", f".param vddl={vddl:g}")
+    values = {".temp": f".temp {temperature:g}", "vdd": f".param vdd={vdd:g}", "vddl": f".param vddl={vddl:g}"}
     lines, found = [], set()
     for line in header.splitlines():
-        for pattern, value in zip(SETTINGS, values):
+        for name, pattern in SETTINGS.items():
             if re.match(pattern, line.strip(), re.I):
-                if pattern in found:
-                    raise HeldError(f"the header sets {value.split()[0]} twice")
-                found.add(pattern)
-                line = value
+                if name in found:
+                    raise HeldError(f"the header sets {name} twice")
+                found.add(name)
+                line = values[name]
                 break
         lines.append(line)
-    missing = [value.split("=")[0].split()[-1] for pattern, value in zip(SETTINGS, values) if pattern not in found]
+    missing = [name for name in SETTINGS if name not in found]
     if missing:
         raise HeldError(f"the header sets no {', '.join(missing)}")
     return "\n".join(lines) + "\n"

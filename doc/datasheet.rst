@@ -248,7 +248,7 @@ some of the blocks names them.
 Rows of the column
 ~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/column.toml`, finished 2026-12-20 23:21 UTC, verdict PASS.
+`signoff run signoff/column.toml`, finished 2026-12-21 11:35 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -261,21 +261,21 @@ Rows of the column
      - source
    * - error: end-of-slot error after trim, full-scale and one-code steps, rising and falling (extracted core)
      - at most 5 mV
-     - 1.24
-     - 1.77
-     - 1.50
+     - 1.20
+     - 1.26
+     - 1.40
      - extracted channel
    * - settle: settling to within 8 mV from the start of the slot (extracted core)
      - at most 2.5 us
-     - 1.29
-     - 1.25
-     - 1.36
+     - 1.30
+     - 1.26
+     - 1.38
      - extracted channel
    * - settle_stretch: settling to within 8 mV, stretch goal
      - at most 1.5 us (stretch)
-     - 1.29
-     - 1.25
-     - 1.36
+     - 1.30
+     - 1.26
+     - 1.38
      - extracted channel
    * - cal_slots: slots from reset until calibration holds its final code
      - at most 8 slots
@@ -285,43 +285,43 @@ Rows of the column
      - extracted channel
    * - cal_residual: error after calibration, in trim steps measured in the same run
      - at most 1 steps
-     - 0.23
-     - 0.30
-     - 0.094
+     - 0.048
+     - 0.41
+     - 0.16
      - extracted channel
    * - power: average supply power per channel, full-scale steps
      - at most 150 uW
-     - 70.9
+     - 81.1
      -
      -
      - extracted channel
    * - function_tt: worst end-of-slot error over a code sweep after calibration, typical corner
      - at most 5 mV
-     - 1.21
+     - 1.16
      -
      -
      - extracted channel
    * - function: worst end-of-slot error over a code sweep after calibration, every corner
      - at most 5 mV
-     - 1.21
-     - 1.66
-     - 1.48
+     - 1.16
+     - 1.26
+     - 1.38
      - extracted channel
    * - offset_sigma: channel offset sigma after trim at mid-scale, fixed-seed mismatch
      - at most 2 mV
-     - 0.26
+     - 0.12
      -
      -
      - extracted channel
    * - offset_sigma_stretch: channel offset sigma after trim, stretch goal
      - at most 0.8 mV (stretch)
-     - 0.26
+     - 0.12
      -
      -
      - extracted channel
    * - offset_sigma_untrimmed: channel offset sigma before trim, reported
      - reported
-     - 0.26
+     - 0.12
      -
      -
      - extracted channel
@@ -329,7 +329,7 @@ Rows of the column
      - at least 50 deg
      - 92.2
      - 92.3
-     - 92.1
+     - 92.0
      - extracted core and bias
    * - preamp_phase_margin: phase margin of the comparator preamplifier in its auto-zero loop
      - at least 50 deg
@@ -339,9 +339,9 @@ Rows of the column
      - extracted comparator and bias
    * - model: model against transistors on end-of-slot error across a code sweep
      - at most 1 mV
-     - 0.022
-     - 0.010
-     - 0.076
+     - 0.004
+     - 0.021
+     - 0.015
      - model against the extracted channel
    * - logic_bench: self-checking bench of the calibration logic
      - at most 0 failures
@@ -375,33 +375,33 @@ Rows of the column
      - routed logic, OpenROAD and OpenSTA
    * - loop_pm_first: phase margin of the first feedback phase, boost on
      - at least 45 deg
-     - 97.3
-     - 97.6
-     - 95.2
+     - 99.0
+     - 99.6
+     - 94.6
      - extracted core and bias
    * - loop_pm_sampling: phase margin of the sampling loop opened at az
      - at least 45 deg
-     - 92.8
-     - 91.5
-     - 97.2
+     - 90.6
+     - 88.7
+     - 97.1
      - extracted core and bias
    * - loop_out_dc: distance of out from its target under the DC servo on g
      - at most 10 mV
-     - 0.60
-     - 0.27
-     - 4.17
+     - 0.22
+     - 0.096
+     - 1.21
      - extracted core and bias
    * - opening: move of the column as SOUT and SFB open, within the 1.1 mV that the error budget gives it
      - at most 1.1 mV
-     - 0.60
-     - 0.55
+     - 0.56
+     - 0.51
      - 0.56
      - extracted channel
    * - g_high: g above vdd while SAZ is open
      - at most 0.2 V
-     - -0.066
-     - -0.21
-     - 0.10
+     - -0.087
+     - -0.24
+     - 0.088
      - extracted channel
    * - cmp_out_peak: highest preamp output seen by the sg13_lv latch gates, power-up and overload included
      - at most 1.32 V
@@ -423,25 +423,25 @@ Rows of the column
      - extracted comparator and bias
    * - threshold_cold: comparator threshold (out - in) in the second slot after a cold start
      - -0.25 to 0.25 mV
-     - 0.001
+     - -0.001
      - -0.011
      - -0.009
      - extracted comparator and bias
    * - threshold_above: comparator threshold (out - in) after an "above" decision
      - -0.25 to 0.25 mV
-     - 0.001
+     - -0.001
      - -0.012
      - -0.009
      - extracted comparator and bias
    * - threshold_below: comparator threshold (out - in) after a "below" decision
      - -0.25 to 0.25 mV
      - -0.001
-     - -0.012
+     - -0.015
      - -0.009
      - extracted comparator and bias
    * - offset_residual: error after calibration of every mismatch sample, in trim steps measured in the same run
      - at most 1 steps
-     - 0.56
+     - 0.19
      -
      -
      - extracted channel
@@ -453,7 +453,7 @@ Rows of the column
      - extracted channel
    * - threshold_sigma: comparator threshold sigma under mismatch, second slot after a cold start; with the noise row it keeps the comparator's 3 sigma within the 0.45 mV of the error budget
      - at most 0.1 mV
-     - 0.038
+     - 0.044
      -
      -
      - extracted comparator and bias
@@ -471,33 +471,33 @@ Rows of the column
      - extracted core and bias
    * - supply_vdd_next: move of the next slot's error per volt of the same vdd step, reported
      - reported
-     - 1.80
-     - 0.62
-     - 4.14
+     - 1.30
+     - 0.88
+     - 1.82
      - extracted core and bias
    * - supply_vddl_within: move of the end-of-slot error per volt of a vddl step 2 us into the slot, code 16, reported
      - reported
-     - -16.3
-     - -15.7
-     - -16.3
+     - -16.0
+     - -15.6
+     - -16.2
      - extracted core and bias
    * - supply_current: vdd current of the calibrated core and bias over a settled slot, reported
      - reported
-     - 21.4
-     - 21.4
-     - 20.9
+     - 24.6
+     - 25.0
+     - 23.1
      - extracted core and bias
    * - load_settle_heavy: settling to 8 mV of a falling full-scale step into 900 Ohm and 12 pF, core alone, reported
      - reported
-     - 2.23
-     - 2.06
-     - 2.87
+     - 1.51
+     - 1.49
+     - 1.83
      - extracted core and bias
 
 Drawn core alone
 ~~~~~~~~~~~~~~~~
 
-`signoff run signoff/core.toml`, finished 2026-12-20 23:22 UTC, verdict PASS.
+`signoff run signoff/core.toml`, finished 2026-12-21 11:36 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -510,15 +510,15 @@ Drawn core alone
      - source
    * - core_untrimmed_error: end-of-slot error of the core alone at its start code, full-scale steps down and up into the column
      - at most 10 mV
-     - 2.39
-     - 1.59
-     - 7.30
+     - 1.23
+     - 1.91
+     - 2.20
      - extracted core
 
 Drawn preamp alone
 ~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/cmp_preamp.toml`, finished 2026-12-20 22:57 UTC, verdict PASS.
+`signoff run signoff/cmp_preamp.toml`, finished 2026-12-21 11:17 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +545,7 @@ Drawn preamp alone
 Drawn latch alone
 ~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/cmp_latch.toml`, finished 2026-12-20 22:57 UTC, verdict PASS.
+`signoff run signoff/cmp_latch.toml`, finished 2026-12-21 11:16 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -566,7 +566,7 @@ Drawn latch alone
 Drawn bias alone
 ~~~~~~~~~~~~~~~~
 
-`signoff run signoff/bias.toml`, finished 2026-12-20 22:56 UTC, verdict PASS.
+`signoff run signoff/bias.toml`, finished 2026-12-21 11:16 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -579,15 +579,15 @@ Drawn bias alone
      - source
    * - bias_mn_unit: current of one MN unit on vbn at the drain level y that vcn gives it; the output stage is sized for 2 uA a unit (10 uA) at gm/Id near 20, and 25% either side keeps its devices there, while its bandwidth follows the current
      - 1.5 to 2.5 uA
-     - 1.67 to 2.03
-     - 1.63 to 2.04
-     - 1.69 to 2.00
+     - 1.73 to 2.07
+     - 1.71 to 2.09
+     - 1.74 to 2.04
      - extracted bias
    * - bias_tail: preamp tail, four units on vbp with en high; the preamp is sized for 8 uA with its pair in weak inversion, where its gain, a ratio of pair and load, moves little with the current, and 25% either side keeps it there
      - 6 to 10 uA
-     - 7.10 to 8.31
-     - 6.60 to 7.85
-     - 7.53 to 8.65
+     - 7.18 to 8.59
+     - 6.68 to 8.14
+     - 7.62 to 8.91
      - extracted bias
    * - bias_tail_off: preamp tail with en low, as after calibration, a thousandth of its on current
      - at most 10 nA
@@ -597,25 +597,31 @@ Drawn bias alone
      - extracted bias
    * - bias_vcn_level: MN's drain y under MNC on vcn; above 0.12 V MN holds its current within 5% of its value at 0.2 V at every corner, and below 0.38 V MNC, at MN's density, keeps 0.12 V at out = 0.5 V
      - 0.12 to 0.38 V
-     - 0.21 to 0.25
-     - 0.28 to 0.33
-     - 0.15 to 0.18
+     - 0.20 to 0.25
+     - 0.27 to 0.34
+     - 0.14 to 0.17
+     - extracted bias
+   * - bias_z_level: MNC's drain z under MNC2 on vcn2 while o sits near g in auto-zero; above 0.45 V MNC stays saturated over y, and below 1.2 V MNC's drain keeps far from the 2.3 to 2.9 V at which it ionised
+     - 0.45 to 1.2 V
+     - 0.71 to 0.76
+     - 0.77 to 0.82
+     - 0.63 to 0.68
      - extracted bias
    * - bias_vcp_level: MD's drop vdd - x under MC on vcp; above 0.12 V MD holds its current within 5% of its value at 0.2 V at every corner, and below 0.38 V MC keeps 0.12 V at out = 2.5 V with vdd = 3.0 V
      - 0.12 to 0.38 V
-     - 0.19 to 0.25
-     - 0.25 to 0.33
-     - 0.14 to 0.17
+     - 0.20 to 0.27
+     - 0.27 to 0.35
+     - 0.14 to 0.18
      - extracted bias
    * - bias_startup: supplies and ibias from zero in 50 ns; every line settled (unit and tail currents within 2%, x and y within 10 mV) inside the first 4 us slot, whose decision the logic discards
      - at most 4 us
-     - 1.21
-     - 1.49
-     - 0.93
+     - 1.29
+     - 1.58
+     - 1.01
      - extracted bias
    * - bias_enable: tail current back within 2% of its value before en fell, after en rises again; en rises at reset only, with the supplies, and the limit is the same first slot
      - at most 4 us
-     - 0.18
+     - 0.17
      - 0.21
      - 0.15
      - extracted bias
@@ -623,7 +629,7 @@ Drawn bias alone
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-`signoff run signoff/crossed.toml`, finished 2026-12-20 23:29 UTC, verdict PASS.
+`signoff run signoff/crossed.toml`, finished 2026-12-21 11:41 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -647,46 +653,46 @@ Crossed corners
      - 92.7
      - 91.8
      - 92.6
-     - 91.8
+     - 91.7
      - 92.6
      - 91.5
      - 91.9
      - extracted core and bias
    * - loop_pm_first: phase margin of the first feedback phase, boost on
      - at least 45 deg
-     - 97.4
-     - 94.6
-     - 98.6
-     - 96.0
-     - 98.3
-     - 95.7
-     - 97.7
+     - 99.4
      - 93.5
-     - 96.5
+     - 101
+     - 96.6
+     - 100
+     - 96.3
+     - 99.1
+     - 92.3
+     - 98.1
      - extracted core and bias
    * - loop_pm_sampling: phase margin of the sampling loop opened at az
      - at least 45 deg
-     - 91.7
+     - 88.9
      - 97.1
-     - 91.3
-     - 95.2
-     - 91.3
-     - 95.2
-     - 91.6
+     - 88.8
+     - 94.1
+     - 88.6
+     - 94.1
+     - 89.9
      - 96.7
-     - 94.4
+     - 92.1
      - extracted core and bias
    * - loop_out_dc: distance of out from its target under the DC servo on g
      - at most 10 mV
-     - 0.42
-     - 4.05
-     - 0.34
-     - 1.83
-     - 0.33
-     - 1.98
-     - 0.63
-     - 4.71
-     - 1.11
+     - 0.11
+     - 1.46
+     - 0.17
+     - 0.72
+     - 0.11
+     - 0.66
+     - 0.35
+     - 2.17
+     - 0.31
      - extracted core and bias
    * - preamp_phase_margin: phase margin of the comparator preamplifier in its auto-zero loop
      - at least 50 deg
@@ -715,12 +721,12 @@ Crossed corners
    * - threshold_cold: comparator threshold (out - in) in the second slot after a cold start
      - -0.25 to 0.25 mV
      - -0.010
-     - -0.012
+     - -0.013
      - 0.007
      - -0.014
      - -0.009
-     - -0.006
-     - -0.011
+     - -0.005
+     - -0.014
      - -0.012
      - -0.007
      - extracted comparator and bias
@@ -730,10 +736,10 @@ Crossed corners
      - -0.013
      - 0.006
      - -0.014
-     - -0.009
+     - -0.008
      - -0.005
-     - -0.014
-     - -0.012
+     - -0.013
+     - -0.013
      - -0.007
      - extracted comparator and bias
    * - threshold_below: comparator threshold (out - in) after a "below" decision
@@ -742,24 +748,63 @@ Crossed corners
      - -0.014
      - 0.006
      - -0.014
-     - -0.010
+     - -0.008
      - -0.005
-     - -0.014
+     - -0.012
      - -0.013
      - -0.008
      - extracted comparator and bias
    * - core_untrimmed_error: end-of-slot error of the core alone at its start code, full-scale steps down and up into the column
      - at most 10 mV
-     - 2.06
-     - 4.10
-     - 1.46
-     - 5.29
-     - 1.48
-     - 5.32
-     - 1.56
-     - 4.66
-     - 5.98
+     - 1.22
+     - 1.50
+     - 1.77
+     - 1.68
+     - 1.81
+     - 1.76
+     - 1.69
+     - 1.54
+     - 1.83
      - extracted core
+
+Code held across the temperature range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`signoff run signoff/held.toml`, finished 2026-12-21 11:51 UTC, verdict PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt_cold_low
+     - tt_cold_high
+     - tt_hot_low
+     - tt_hot_high
+     - ss_cold_low
+     - ss_cold_high
+     - ss_hot_low
+     - ss_hot_high
+     - ff_cold_low
+     - ff_cold_high
+     - ff_hot_low
+     - ff_hot_high
+     - source
+   * - held_error: end-of-slot error of the channel bench's steps with the code found at this corner held at the other end of the temperature range, at 3.0 and 3.6 V
+     - at most 5 mV
+     - 3.01
+     - 1.73
+     - 1.79
+     - 1.79
+     - 3.08
+     - 1.83
+     - 1.90
+     - 2.93
+     - 2.15
+     - 2.15
+     - 1.57
+     - 2.66
+     - extracted channel, held runs on core and bias
 
 
 .. END GENERATED rows
@@ -780,87 +825,87 @@ and code is the final trim code.
    * - channel.step_mv
      - 1.18
      - 1.04
-     - 1.31
+     - 1.32
      - extracted channel
    * - channel.untrimmed_mv
-     - 1.65
-     - 1.00
-     - 4.25
+     - 0.064
+     - -0.41
+     - 1.08
      - extracted channel
    * - channel.code
+     - 16
+     - 15
      - 17
-     - 17
-     - 19
      - extracted channel
    * - channel.g_low_v
-     - 2.28
-     - 1.90
-     - 2.68
+     - 2.26
+     - 1.88
+     - 2.67
      - extracted channel
    * - channel.g_shortfall_mv
-     - -0.015
-     - 0.008
-     - -0.076
+     - -0.010
+     - 0.005
+     - -0.022
      - extracted channel
    * - sweep.error_0p50_mv
-     - 1.21
-     - 0.55
-     - 1.36
+     - 0.75
+     - 1.26
+     - 0.78
      - extracted channel
    * - sweep.error_0p75_mv
-     - 0.99
-     - 0.28
-     - 1.15
+     - 0.60
+     - 1.01
+     - 0.53
      - extracted channel
    * - sweep.error_1p00_mv
-     - 0.73
-     - 0.030
-     - 0.84
+     - 0.35
+     - 0.78
+     - 0.28
      - extracted channel
    * - sweep.error_1p25_mv
-     - 0.65
-     - -0.038
-     - 0.65
+     - 0.29
+     - 0.72
+     - 0.19
      - extracted channel
    * - sweep.error_1p50_mv
-     - 0.29
-     - -0.31
-     - 0.18
+     - -0.037
+     - 0.44
+     - -0.18
      - extracted channel
    * - sweep.error_1p75_mv
-     - -0.10
-     - -0.56
-     - -0.37
+     - -0.40
+     - 0.17
+     - -0.64
      - extracted channel
    * - sweep.error_2p00_mv
-     - -0.32
-     - -0.77
-     - -0.75
+     - -0.60
+     - -0.012
+     - -0.92
      - extracted channel
    * - sweep.error_2p25_mv
-     - -0.56
-     - -1.13
-     - -1.05
+     - -0.79
+     - -0.29
+     - -1.11
      - extracted channel
    * - sweep.error_2p50_mv
-     - -1.04
-     - -1.66
-     - -1.48
+     - -1.16
+     - -0.74
+     - -1.38
      - extracted channel
    * - sweep.code
+     - 16
+     - 15
      - 17
-     - 17
-     - 19
      - extracted channel
    * - loop.gain_db
-     - 59.5
-     - 61.2
-     - 56.2
+     - 60.8
+     - 61.3
+     - 56.4
      - extracted core and bias
    * - loop.ugb_mhz
-     - 1.60
-     - 1.76
-     - 1.39
+     - 1.54
+     - 1.69
+     - 1.34
      - extracted core and bias
    * - logic.cases
      - 7581
@@ -918,76 +963,76 @@ the untrimmed offset at 1.5 V. Their spread over the loads is the part that depe
      - error rise (mV)
    * - tt
      - 1 kOhm, 2.5 pF
-     - 1.14
-     - 1.15
-     - 2.25
-     - -0.25
+     - 1.18
+     - 1.16
+     - 0.65
+     - -1.57
    * - tt
      - 2 kOhm, 5 pF
-     - 1.26
-     - 1.27
-     - 2.36
-     - 0.12
+     - 1.30
+     - 1.30
+     - 0.76
+     - -1.21
    * - tt
      - 2 kOhm, 10 pF
-     - 1.73
-     - 1.51
-     - 2.02
-     - 0.19
-   * - tt
-     - 900 Ohm, 12 pF
-     - 2.23
-     - 1.56
-     - 1.65
-     - 0.053
-   * - ss_cold
-     - 1 kOhm, 2.5 pF
-     - 1.13
-     - 1.13
-     - 1.64
-     - -1.24
-   * - ss_cold
-     - 2 kOhm, 5 pF
-     - 1.23
-     - 1.24
-     - 1.59
-     - -0.78
-   * - ss_cold
-     - 2 kOhm, 10 pF
+     - 1.53
      - 1.57
-     - 1.45
-     - 1.28
-     - -0.62
-   * - ss_cold
+     - 0.45
+     - -1.15
+   * - tt
      - 900 Ohm, 12 pF
-     - 2.06
-     - 1.49
-     - 1.00
-     - -0.74
-   * - ff_hot
+     - 1.51
+     - 1.62
+     - 0.11
+     - -1.28
+   * - ss_cold
      - 1 kOhm, 2.5 pF
      - 1.16
-     - 1.17
-     - 5.03
-     - 2.60
+     - 1.14
+     - 0.30
+     - -2.36
+   * - ss_cold
+     - 2 kOhm, 5 pF
+     - 1.27
+     - 1.26
+     - 0.25
+     - -1.91
+   * - ss_cold
+     - 2 kOhm, 10 pF
+     - 1.48
+     - 1.50
+     - -0.034
+     - -1.75
+   * - ss_cold
+     - 900 Ohm, 12 pF
+     - 1.49
+     - 1.54
+     - -0.28
+     - -1.88
+   * - ff_hot
+     - 1 kOhm, 2.5 pF
+     - 1.21
+     - 1.20
+     - 1.77
+     - -0.40
    * - ff_hot
      - 2 kOhm, 5 pF
-     - 1.28
-     - 1.31
-     - 5.43
-     - 2.90
+     - 1.36
+     - 1.36
+     - 2.11
+     - -0.11
    * - ff_hot
      - 2 kOhm, 10 pF
-     - 2.27
-     - 1.57
-     - 5.51
-     - 2.91
+     - 1.44
+     - 1.68
+     - 2.01
+     - -0.094
    * - ff_hot
      - 900 Ohm, 12 pF
-     - 2.87
-     - 1.63
-     - 5.86
-     - 2.79
+     - 1.83
+     - 1.75
+     - 2.13
+     - -0.23
 
 
 .. END GENERATED load
@@ -1037,37 +1082,37 @@ changes divide that margin by the within-slot sensitivity. A supply change count
      - vddl change allowed within a slot, code 16 (mV)
    * - tt
      - 1068
-     - 1.80
-     - -16.3
-     - -1.06
-     - 21.4
+     - 1.30
+     - -16.0
+     - -0.78
+     - 24.6
      - 0.11
-     - 70.9
-     - 3.76
-     - 3.52
-     - 231
+     - 81.1
+     - 3.80
+     - 3.56
+     - 237
    * - ss_cold
      - 1065
-     - 0.62
-     - -15.7
-     - -1
-     - 21.4
+     - 0.88
+     - -15.6
+     - -0.48
+     - 25.0
      - 0.093
      -
-     - 3.23
-     - 3.03
-     - 206
+     - 3.74
+     - 3.51
+     - 240
    * - ff_hot
      - 1071
-     - 4.14
-     - -16.3
-     - -0.92
-     - 20.9
+     - 1.82
+     - -16.2
+     - -0.54
+     - 23.1
      - 0.17
      -
-     - 3.50
-     - 3.27
-     - 215
+     - 3.60
+     - 3.36
+     - 223
 
 
 .. END GENERATED supply
@@ -1096,7 +1141,7 @@ after done, and the residual rows slot 8, the first whole slot after the compara
 
 .. BEGIN GENERATED levels (generated by doc/datasheet.py from the whole runs of make check; edit the script, not the tables)
 
-`make calibration-level` (signoff run benches/calibration_level.toml), finished 2026-12-20 19:42 UTC, verdict PASS.
+`make calibration-level` (signoff run benches/calibration_level.toml), finished 2026-12-21 12:03 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -1109,27 +1154,27 @@ after done, and the residual rows slot 8, the first whole slot after the compara
      - source
    * - cal_low_error: end-of-slot error of the channel bench's steps after a calibration at 0.5 V
      - at most 5 mV
-     - 2.35
-     - 1.77
-     - 2.66
+     - 1.20
+     - 1.88
+     - 1.40
      - extracted channel
    * - cal_low_residual: error after a calibration at 0.5 V, in trim steps measured in the same run
      - at most 1 steps
-     - 0.083
-     - 0.51
-     - 0.22
+     - 0.64
+     - 0.20
+     - 0.61
      - extracted channel
    * - cal_high_error: end-of-slot error of the channel bench's steps after a calibration at 2.5 V
      - at most 5 mV
-     - 2.40
-     - 1.59
-     - 2.79
+     - 1.92
+     - 2.29
+     - 2.12
      - extracted channel
    * - cal_high_residual: error after a calibration at 2.5 V, in trim steps measured in the same run
      - at most 1 steps
-     - 0.12
-     - 0.59
-     - 0.15
+     - 0.018
+     - 0.28
+     - 0.059
      - extracted channel
 
 
@@ -1154,6 +1199,102 @@ so that the sink carries the same current in auto-zero and in the feedback phase
 bias_z_level).
 
 .. BEGIN GENERATED held (generated by doc/datasheet.py from the whole runs of make check; edit the script, not the tables)
+
+.. list-table::
+   :header-rows: 1
+
+   * - calibrated at
+     - code
+     - residual at calibration (steps)
+     - held at 3.0 V, worst step (mV)
+     - held at 3.6 V, worst step (mV)
+     - held at 3.0 V, at 1.5 V (mV)
+     - held at 3.6 V, at 1.5 V (mV)
+   * - tt_cold_low
+     - 15
+     - 0.49
+     - 2.31
+     - 3.01
+     - 1.17
+     - 2.12
+   * - tt_cold_high
+     - 16
+     - 0.079
+     - 1.52
+     - 1.73
+     - 0.13
+     - 0.85
+   * - tt_hot_low
+     - 16
+     - 0.15
+     - 1.79
+     - 0.96
+     - -0.53
+     - 0.11
+   * - tt_hot_high
+     - 16
+     - 0.65
+     - 1.79
+     - 0.96
+     - -0.53
+     - 0.11
+   * - ss_cold_low
+     - 15
+     - 0.42
+     - 2.47
+     - 3.08
+     - 1.43
+     - 2.24
+   * - ss_cold_high
+     - 16
+     - 0.054
+     - 1.69
+     - 1.83
+     - 0.40
+     - 0.99
+   * - ss_hot_low
+     - 16
+     - 0.31
+     - 1.90
+     - 1.22
+     - -0.57
+     - -0.046
+   * - ss_hot_high
+     - 17
+     - 0.28
+     - 2.93
+     - 2.47
+     - -1.59
+     - -1.30
+   * - ff_cold_low
+     - 16
+     - 0.22
+     - 1.59
+     - 2.15
+     - 0.25
+     - 1.07
+   * - ff_cold_high
+     - 16
+     - 0.35
+     - 1.59
+     - 2.15
+     - 0.25
+     - 1.07
+   * - ff_hot_low
+     - 16
+     - 0.30
+     - 1.57
+     - 1.27
+     - -0.26
+     - 0.45
+   * - ff_hot_high
+     - 17
+     - 0.15
+     - 2.66
+     - 1.94
+     - -1.33
+     - -0.84
+
 
 .. END GENERATED held
 
@@ -1202,53 +1343,53 @@ and the threshold.
      - ss_cold
      - ff_hot
    * - worst model against transistors over the nine levels (mV)
-     - 0.022
-     - 0.010
-     - 0.076
+     - 0.004
+     - 0.021
+     - 0.015
    * - transistors' final code
+     - 16
+     - 15
      - 17
-     - 17
-     - 19
    * - model's own final code
+     - 16
+     - 15
      - 17
-     - 17
-     - 19
    * - SAZ as it opens (mV)
-     - 0.43
-     - 0.31
-     - 0.66
+     - 0.27
+     - 0.12
+     - 0.52
    * - sampling left unsettled when SAZ opens (mV)
-     - -0.19
-     - -0.42
-     - 0.72
+     - -0.71
+     - -0.83
+     - -0.29
    * - s against in as SAZ opens, 1.5 V (mV)
-     - 0.57
-     - 0.71
-     - 0.53
-   * - finite loop gain, 0.5 V (mV)
-     - 0.62
-     - 0.32
-     - 2.36
-   * - finite loop gain, 1.5 V (mV)
-     - 0.44
-     - 0.17
-     - 1.88
-   * - finite loop gain, 2.5 V (mV)
      - 0.16
-     - -0.038
-     - 1.28
-   * - SOUT and SFB as they open, 0.5 V (mV)
-     - 0.61
-     - 0.55
-     - 0.57
-   * - SOUT and SFB as they open, 1.5 V (mV)
-     - 0.36
+     - 0.18
+     - 0.15
+   * - finite loop gain, 0.5 V (mV)
+     - 0.13
+     - 0.12
+     - 0.53
+   * - finite loop gain, 1.5 V (mV)
+     - 0.047
+     - 0.022
      - 0.26
-     - 0.43
+   * - finite loop gain, 2.5 V (mV)
+     - -0.010
+     - -0.028
+     - 0.12
+   * - SOUT and SFB as they open, 0.5 V (mV)
+     - 0.56
+     - 0.51
+     - 0.56
+   * - SOUT and SFB as they open, 1.5 V (mV)
+     - 0.37
+     - 0.26
+     - 0.44
    * - SOUT and SFB as they open, 2.5 V (mV)
-     - -0.17
-     - -0.40
-     - -0.050
+     - -0.18
+     - -0.39
+     - -0.047
    * - mean trim step (mV)
      - 1.19
      - 1.05
@@ -1270,9 +1411,9 @@ and the threshold.
      - 0.023
      - -0.12
    * - sampled noise of the buffer, estimate (uV rms)
-     - 142
+     - 143
      - 127
-     - 162
+     - 163
    * - kT/C held on each comparator input gate, before the input divider, estimate (uV rms)
      - 49.8
      - 43.8
@@ -1282,13 +1423,13 @@ and the threshold.
      - 57.9
      - 74.6
    * - offset sigma after trim, 1000 drawn channels, capacitor mismatch and noise only (mV)
-     - 0.14
-     - 0.35
-     - 0.23
+     - 0.066
+     - 0.44
+     - 0.095
    * - worst residual of the same channels (steps)
-     - 0.95
-     - 0.75
-     - 0.83
+     - 0.92
+     - 0.67
+     - 0.80
    * - share of the same channels over one step
      - 0
      - 0
@@ -1312,17 +1453,17 @@ exceeds one step. Failures are recorded as they come.
 .. code-block:: text
 
    linearity, model with parameters from the model bench in build/signoff/column (extracted channel)
-   tt: code 17: worst error 1.193 mV, INL 0.0344 LSB, DNL 0.0008 LSB
-   ss_cold: code 17: worst error 1.651 mV, INL 0.0431 LSB, DNL 0.0010 LSB
-   ff_hot: code 19: worst error 1.532 mV, INL 0.0442 LSB, DNL 0.0008 LSB
+   tt: code 16: worst error 1.154 mV, INL 0.0322 LSB, DNL 0.0007 LSB
+   ss_cold: code 15: worst error 1.273 mV, INL 0.0293 LSB, DNL 0.0008 LSB
+   ff_hot: code 17: worst error 1.388 mV, INL 0.0261 LSB, DNL 0.0008 LSB
 
 .. code-block:: text
 
    calibration, model with parameters from the model bench in build/signoff/column (extracted channel)
-   random terms from the tt mismatch samples of the same run: untrimmed offset 0.256 mV, comparator threshold 0.038 mV sigma, taken at every corner
-   tt: 1000 channels, seed 20261220: offset sigma after trim 0.350 mV (mean 0.156 mV), worst residual 0.88 steps, share over one step 0.0 %, final codes {16: 1, 17: 900, 18: 99}; noise per decision (estimates) buffer 142 uV rms, comparator 65 uV rms
-   ss_cold: 1000 channels, seed 20261220: offset sigma after trim 0.348 mV (mean -0.032 mV), worst residual 0.87 steps, share over one step 0.0 %, final codes {16: 262, 17: 736, 18: 2}; noise per decision (estimates) buffer 127 uV rms, comparator 58 uV rms
-   ff_hot: 1000 channels, seed 20261220: offset sigma after trim 0.376 mV (mean -0.083 mV), worst residual 0.88 steps, share over one step 0.0 %, final codes {18: 1, 19: 811, 20: 188}; noise per decision (estimates) buffer 162 uV rms, comparator 75 uV rms
+   random terms from the tt mismatch samples of the same run: untrimmed offset 0.118 mV, comparator threshold 0.044 mV sigma, taken at every corner
+   tt: 1000 channels, seed 20261220: offset sigma after trim 0.134 mV (mean -0.031 mV), worst residual 0.80 steps, share over one step 0.0 %, final codes {16: 997, 17: 3}; noise per decision (estimates) buffer 143 uV rms, comparator 65 uV rms
+   ss_cold: 1000 channels, seed 20261220: offset sigma after trim 0.428 mV (mean 0.131 mV), worst residual 0.73 steps, share over one step 0.0 %, final codes {15: 680, 16: 320}; noise per decision (estimates) buffer 127 uV rms, comparator 58 uV rms
+   ff_hot: 1000 channels, seed 20261220: offset sigma after trim 0.139 mV (mean -0.177 mV), worst residual 0.73 steps, share over one step 0.0 %, final codes {16: 2, 17: 998}; noise per decision (estimates) buffer 163 uV rms, comparator 75 uV rms
 
 
 .. END GENERATED records
@@ -1418,7 +1559,7 @@ any slot. In both cases the next slot is unchanged.
 
 .. BEGIN GENERATED shared_rules (generated by doc/datasheet.py from the whole runs of make check; edit the script, not the tables)
 
-`make shared-rules` (benches/shared_rules.toml at tt, extracted shared channel), finished 2026-12-20 22:29 UTC.
+`make shared-rules` (benches/shared_rules.toml at tt, extracted shared channel), finished 2026-12-21 12:03 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -1426,29 +1567,29 @@ any slot. In both cases the next slot is unchanged.
    * - figure
      - tt
    * - two lines high: error of column 1 at the end of the slot (mV)
-     - -0.26
+     - 0.57
    * - two lines high: error of column 2, joined to column 1 (mV)
-     - -0.26
+     - 0.58
    * - the same column in the twin slot that keeps the rules (mV)
-     - -0.30
+     - 0.52
    * - two lines high: lowest g in the slot (V)
-     - 2.62
+     - 2.59
    * - lowest g in the twin slot (V)
-     - 2.45
+     - 2.42
    * - next slot, change against its twin (mV)
-     - 0.000
+     - -0.006
    * - no line high: bus at the fall of ph_f against in (mV)
-     - -0.85
+     - 0.12
    * - no line high: overshoot of bus (mV)
-     - 3.35
+     - 5.92
    * - no line high: move of held column 1 (mV)
      - 0.054
    * - no line high: move of held column 2 (mV)
      - 0.054
    * - no line high: lowest g in the slot (V)
-     - 2.61
+     - 2.58
    * - lowest g in the twin slot (V)
-     - 2.51
+     - 2.49
    * - next slot, change against its twin (mV)
      - 0
 
@@ -1473,7 +1614,7 @@ held to the capacitance from bus to a held column and to the move of each column
 Rows of the shared channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/shared.toml`, finished 2026-12-20 23:42 UTC, verdict PASS.
+`signoff run signoff/shared.toml`, finished 2026-12-21 12:01 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -1486,14 +1627,14 @@ Rows of the shared channel
      - source
    * - shared_error: each column's error at the end of its line against the level written in its own slot, full-scale and one-code steps rising and falling
      - at most 5 mV
-     - 1.07
-     - 0.76
-     - 1.65
+     - 1.03
+     - 0.81
+     - 1.12
      - extracted shared channel
    * - shared_settle: settling of the driven column to within 8 mV from the start of its slot, every slot of the four lines
      - at most 2.5 us
      - 1.32
-     - 1.27
+     - 1.29
      - 1.39
      - extracted shared channel
    * - shared_held_move: move of a held column from the end of its own slot to the end of its line while bus steps by up to 2 V for the others
@@ -1504,7 +1645,7 @@ Rows of the shared channel
      - extracted shared channel
    * - shared_power: average vdd and vddl power over two lines of full-scale steps (slots 9 to 14), divided by the three columns
      - at most 50 uW
-     - 24.4
+     - 27.9
      -
      -
      - extracted shared channel
@@ -1516,37 +1657,37 @@ Rows of the shared channel
      - extracted shared channel
    * - shared_residual: column 0's error in slot 8, the last calibration slot at 1.5 V and the first whole one after done, in trim steps from slots 2 and 3 of the same run
      - at most 1 steps
-     - 0.26
-     - 0.28
-     - 0.42
+     - 0.43
+     - 0.003
+     - 0.30
      - extracted shared channel
    * - shared_offset_sigma0: offset sigma of column 0 after trim at 1.5 V, read at the end of its line, fixed-seed mismatch
      - at most 2 mV
-     - 0.33
+     - 0.53
      -
      -
      - extracted shared channel
    * - shared_offset_sigma1: offset sigma of column 1 after trim at 1.5 V, read at the end of its line, fixed-seed mismatch
      - at most 2 mV
-     - 0.33
+     - 0.53
      -
      -
      - extracted shared channel
    * - shared_offset_sigma2: offset sigma of column 2 after trim at 1.5 V, read at the end of its line, fixed-seed mismatch
      - at most 2 mV
-     - 0.34
+     - 0.53
      -
      -
      - extracted shared channel
    * - shared_offset_residual: worst column's offset after calibration, every mismatch sample, in trim steps measured in the same run
      - at most 1 steps
-     - 0.51
+     - 0.54
      -
      -
      - extracted shared channel
    * - shared_column_difference: highest minus lowest offset of the three columns at one level, worst of 0.5, 1.5 and 2.5 V, every mismatch sample, held move and switch mismatch included
      - at most 0.5 mV
-     - 0.17
+     - 0.12
      -
      -
      - extracted shared channel
@@ -1572,7 +1713,7 @@ Rows of the shared channel
 Drawn demux alone
 ~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/demux.toml`, finished 2026-12-20 23:29 UTC, verdict PASS.
+`signoff run signoff/demux.toml`, finished 2026-12-21 11:41 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -1598,7 +1739,7 @@ below, failures included.
 
 .. BEGIN GENERATED shared_records (generated by doc/datasheet.py from the whole runs of make check; edit the script, not the tables)
 
-`make shared-offset` (signoff sim signoff/shared.toml shared_offset at tt, 24 samples, seed 1), finished 2026-12-20 22:53 UTC.
+`make shared-offset` (signoff sim signoff/shared.toml shared_offset at tt, 24 samples, seed 1), finished 2026-12-21 12:03 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -1611,27 +1752,27 @@ below, failures included.
    * - shared_offset_sigma0
      - at most 2 mV
      - sigma
-     - 0.33
+     - 0.49
      - extracted shared channel
    * - shared_offset_sigma1
      - at most 2 mV
      - sigma
-     - 0.33
+     - 0.49
      - extracted shared channel
    * - shared_offset_sigma2
      - at most 2 mV
      - sigma
-     - 0.33
+     - 0.49
      - extracted shared channel
    * - shared_offset_residual
      - at most 1 steps
      - worst of 24 samples
-     - 0.55
+     - 0.56
      - extracted shared channel
    * - shared_column_difference
      - at most 0.5 mV
      - worst of 24 samples
-     - 0.12
+     - 0.15
      - extracted shared channel
    * - shared_offset_cal_slots
      - at most 8 slots
@@ -1680,12 +1821,12 @@ and leave out the wiring between them and trim_sar.
      - area per column (um2)
    * - plain
      - core, cmp_preamp, cmp_latch, bias
-     - 76327
-     - 76327
+     - 81943
+     - 81943
    * - shared
      - the same with demux
-     - 77909
-     - 25970
+     - 83525
+     - 27842
 
 
 .. END GENERATED shared_area
@@ -1730,8 +1871,8 @@ below is the sum of the four and leaves out the wiring between them and trim_sar
      - area (um2)
      - wiring capacitance (fF)
    * - core
-     - 29499
-     - 1174
+     - 34451
+     - 1257
    * - cmp_preamp
      - 40486
      - 1171
@@ -1739,10 +1880,10 @@ below is the sum of the four and leaves out the wiring between them and trim_sar
      - 2008
      - 136
    * - bias
-     - 4335
-     - 195
+     - 4999
+     - 223
    * - channel, four blocks
-     - 76327
+     - 81943
      -
 
 
@@ -1809,7 +1950,8 @@ These are known and not fixed. Each is measured or estimated as stated.
   these nodes.
 - **First slot after power-up.** From a cold start the core alone ends its first slot about 0.4 V short
   of 2.5 V. The channel discards the first decision, and the first step of every bench comes later.
-  Calibrated at 0.5 V, g rises 0.20 V above vdd in slot 2 at ff_hot.
+  Calibrated at 0.5 V, g rises up to 0.14 V above vdd while SAZ is open at ff_hot (record of
+  `make calibration-level`, extracted channel).
 - **Area.** The preamp's 4 pF input plates and its first stage make it the largest block (section
   Layout). The four blocks are drawn apart and not yet placed together with trim_sar.
 - **Loads.** The channel with its calibration was run only with the specified load. The load bench runs

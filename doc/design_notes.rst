@@ -1162,7 +1162,8 @@ extracted netlists for the trial circuits, code 16, not kept), from schematic op
   gave 2.89 mV, a 600 fF filter on vcn2 changed it by 0.02 mV and was left out, and SB at 8 um instead of
   4 um halves its drop at 50 uA and changed it by 0.02 mV.
 - **After the fix.** All twelve corners of the held bench meet the row, worst 3.08 mV (slow silicon
-  calibrated at -20 C and 3.0 V, run at 85 C and 3.6 V), on the sources of 09acade.
+  calibrated at -20 C and 3.0 V, run at 85 C and 3.6 V), in the clean-clone CI runs of 09acade and
+  a2e0d0f alike.
 - **Comparator left out of the held runs.** With the disabled comparator as load, a held run at ss_hot_low
   and 3.0 V (before the fix) moved by at most 0.024 mV over the nine steps and took 2.5 times as long, so
   the held runs leave it out.

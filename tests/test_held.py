@@ -48,9 +48,10 @@ def test_retarget_keeps_process_and_passives():
     assert len(lines) == len(HEADER.splitlines())
 
 
-@pytest.mark.parametrize("line", [".temp 85", ".param vdd=3.0", ".param vddl=1.08"])
-def test_retarget_of_a_header_without_a_setting_fails(line):
-    with pytest.raises(held.HeldError):
+@pytest.mark.parametrize("line, name", [(".temp 85", ".temp"), (".param vdd=3.0", "vdd"),
+                                        (".param vddl=1.08", "vddl")])
+def test_retarget_of_a_header_without_a_setting_fails(line, name):
+    with pytest.raises(held.HeldError, match=f"sets no {name}$"):
         held.retarget(HEADER.replace(line + "\n", ""), -20, 3.6, 1.32)
 
 

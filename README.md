@@ -47,20 +47,20 @@ gate nothing, and a blank corner is a row that is held at tt alone.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| error | at most 5 mV | 1.24 | 1.77 | 1.50 | extracted channel |
-| settle | at most 2.5 us | 1.29 | 1.25 | 1.36 | extracted channel |
-| settle_stretch | at most 1.5 us (stretch) | 1.29 | 1.25 | 1.36 | extracted channel |
+| error | at most 5 mV | 1.20 | 1.26 | 1.40 | extracted channel |
+| settle | at most 2.5 us | 1.30 | 1.26 | 1.38 | extracted channel |
+| settle_stretch | at most 1.5 us (stretch) | 1.30 | 1.26 | 1.38 | extracted channel |
 | cal_slots | at most 8 slots | 7 | 7 | 7 | extracted channel |
-| cal_residual | at most 1 steps | 0.23 | 0.30 | 0.094 | extracted channel |
-| power | at most 150 uW | 70.9 |  |  | extracted channel |
-| function_tt | at most 5 mV | 1.21 |  |  | extracted channel |
-| function | at most 5 mV | 1.21 | 1.66 | 1.48 | extracted channel |
-| offset_sigma | at most 2 mV | 0.26 |  |  | extracted channel |
-| offset_sigma_stretch | at most 0.8 mV (stretch) | 0.26 |  |  | extracted channel |
-| offset_sigma_untrimmed | reported | 0.26 |  |  | extracted channel |
-| phase_margin | at least 50 deg | 92.2 | 92.3 | 92.1 | extracted core and bias |
+| cal_residual | at most 1 steps | 0.048 | 0.41 | 0.16 | extracted channel |
+| power | at most 150 uW | 81.1 |  |  | extracted channel |
+| function_tt | at most 5 mV | 1.16 |  |  | extracted channel |
+| function | at most 5 mV | 1.16 | 1.26 | 1.38 | extracted channel |
+| offset_sigma | at most 2 mV | 0.12 |  |  | extracted channel |
+| offset_sigma_stretch | at most 0.8 mV (stretch) | 0.12 |  |  | extracted channel |
+| offset_sigma_untrimmed | reported | 0.12 |  |  | extracted channel |
+| phase_margin | at least 50 deg | 92.2 | 92.3 | 92.0 | extracted core and bias |
 | preamp_phase_margin | at least 50 deg | 104 | 113 | 100 | extracted comparator and bias |
-| model | at most 1 mV | 0.022 | 0.010 | 0.076 | model against the extracted channel |
+| model | at most 1 mV | 0.004 | 0.021 | 0.015 | model against the extracted channel |
 | logic_bench | at most 0 failures | 0 |  |  | RTL in Icarus |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL in Icarus |
 | logic_setup | at least 0 ns | 99.2 |  |  | routed logic, OpenROAD and OpenSTA |
@@ -68,36 +68,43 @@ gate nothing, and a blank corner is a row that is held at tt alone.
 | logic_routed | at most 0 violations | 0 |  |  | routed logic, OpenROAD and OpenSTA |
 | input_gate_low | at least -0.3 V | -0.020 | -0.018 | -0.021 | extracted channel |
 | cmp_out_peak_start | at most 1.32 V | 1.05 | 1.09 | 1.01 | extracted comparator and bias |
-| threshold_sigma | at most 0.1 mV | 0.038 |  |  | extracted comparator and bias |
+| threshold_sigma | at most 0.1 mV | 0.044 |  |  | extracted comparator and bias |
 | comparator_noise | at most 100 uV | 65.1 | 57.9 | 74.6 | estimate from .noise, extracted comparator |
-| core_untrimmed_error | at most 10 mV | 2.39 | 1.59 | 7.30 | extracted core |
+| core_untrimmed_error | at most 10 mV | 1.23 | 1.91 | 2.20 | extracted core |
 | preamp_gain | at least 80 V/V | 101 | 112 | 91.1 | extracted preamp |
 | preamp_strobe_share | at least 80 % | 88.3 | 87.8 | 87.8 | extracted preamp |
 | latch_decision | at most 10 ns | 2.21 | 3.08 | 2.07 | extracted latch |
-| bias_mn_unit | 1.5 to 2.5 uA | 1.67 to 2.03 | 1.63 to 2.04 | 1.69 to 2.00 | extracted bias |
-| bias_tail | 6 to 10 uA | 7.10 to 8.31 | 6.60 to 7.85 | 7.53 to 8.65 | extracted bias |
+| bias_mn_unit | 1.5 to 2.5 uA | 1.73 to 2.07 | 1.71 to 2.09 | 1.74 to 2.04 | extracted bias |
+| bias_tail | 6 to 10 uA | 7.18 to 8.59 | 6.68 to 8.14 | 7.62 to 8.91 | extracted bias |
 | bias_tail_off | at most 10 nA | 0.000 | 0.000 | 0.007 | extracted bias |
-| bias_vcn_level | 0.12 to 0.38 V | 0.21 to 0.25 | 0.28 to 0.33 | 0.15 to 0.18 | extracted bias |
-| bias_vcp_level | 0.12 to 0.38 V | 0.19 to 0.25 | 0.25 to 0.33 | 0.14 to 0.17 | extracted bias |
-| bias_startup | at most 4 us | 1.21 | 1.49 | 0.93 | extracted bias |
-| bias_enable | at most 4 us | 0.18 | 0.21 | 0.15 | extracted bias |
-| shared_error | at most 5 mV | 1.07 | 0.76 | 1.65 | extracted shared channel |
-| shared_settle | at most 2.5 us | 1.32 | 1.27 | 1.39 | extracted shared channel |
+| bias_vcn_level | 0.12 to 0.38 V | 0.20 to 0.25 | 0.27 to 0.34 | 0.14 to 0.17 | extracted bias |
+| bias_z_level | 0.45 to 1.2 V | 0.71 to 0.76 | 0.77 to 0.82 | 0.63 to 0.68 | extracted bias |
+| bias_vcp_level | 0.12 to 0.38 V | 0.20 to 0.27 | 0.27 to 0.35 | 0.14 to 0.18 | extracted bias |
+| bias_startup | at most 4 us | 1.29 | 1.58 | 1.01 | extracted bias |
+| bias_enable | at most 4 us | 0.17 | 0.21 | 0.15 | extracted bias |
+| shared_error | at most 5 mV | 1.03 | 0.81 | 1.12 | extracted shared channel |
+| shared_settle | at most 2.5 us | 1.32 | 1.29 | 1.39 | extracted shared channel |
 | shared_held_move | at most 0.5 mV | 0.068 | 0.069 | 0.092 | extracted shared channel |
-| shared_power | at most 50 uW | 24.4 |  |  | extracted shared channel |
+| shared_power | at most 50 uW | 27.9 |  |  | extracted shared channel |
 | shared_cal_slots | at most 8 slots | 7 | 7 | 7 | extracted shared channel |
-| shared_residual | at most 1 steps | 0.26 | 0.28 | 0.42 | extracted shared channel |
-| shared_offset_sigma0 | at most 2 mV | 0.33 |  |  | extracted shared channel |
-| shared_offset_sigma1 | at most 2 mV | 0.33 |  |  | extracted shared channel |
-| shared_offset_sigma2 | at most 2 mV | 0.34 |  |  | extracted shared channel |
-| shared_offset_residual | at most 1 steps | 0.51 |  |  | extracted shared channel |
-| shared_column_difference | at most 0.5 mV | 0.17 |  |  | extracted shared channel |
+| shared_residual | at most 1 steps | 0.43 | 0.003 | 0.30 | extracted shared channel |
+| shared_offset_sigma0 | at most 2 mV | 0.53 |  |  | extracted shared channel |
+| shared_offset_sigma1 | at most 2 mV | 0.53 |  |  | extracted shared channel |
+| shared_offset_sigma2 | at most 2 mV | 0.53 |  |  | extracted shared channel |
+| shared_offset_residual | at most 1 steps | 0.54 |  |  | extracted shared channel |
+| shared_column_difference | at most 0.5 mV | 0.12 |  |  | extracted shared channel |
 | shared_offset_cal_slots | at most 8 slots | 7 |  |  | extracted shared channel |
 | opening_spread | at most 0.5 mV | 0.077 | 0.082 | 0.087 | extracted demux |
 | opening_match | at most 0.1 mV | 0.002 | 0.003 | 0.003 | extracted demux |
 | demux_bus_coupling | at most 1.25 fF | 0.14 | 0.14 | 0.14 | extracted demux |
 
-Verdicts of the same CI run, 2026-12-20: column SIGNOFF PASS, core SIGNOFF PASS, cmp_preamp SIGNOFF PASS, cmp_latch SIGNOFF PASS, bias SIGNOFF PASS, crossed SIGNOFF PASS, shared SIGNOFF PASS, demux SIGNOFF PASS.
+The code held across the temperature range, worst of the twelve corners of calibration:
+
+| row | limit | worst | calibrated at | source |
+|---|---|---|---|---|
+| held_error | at most 5 mV | 3.08 | ss_cold_low | extracted channel, held runs on core and bias |
+
+Verdicts of the same CI run, 2026-12-21: column SIGNOFF PASS, core SIGNOFF PASS, cmp_preamp SIGNOFF PASS, cmp_latch SIGNOFF PASS, bias SIGNOFF PASS, crossed SIGNOFF PASS, held SIGNOFF PASS, shared SIGNOFF PASS, demux SIGNOFF PASS.
 
 <!-- END GENERATED results -->
 
@@ -142,34 +149,36 @@ While designing, one bench at one corner is `signoff sim signoff/column.toml BEN
 
 ## Simulation time
 
-The last CI run of 2026-12-20, on a clean clone of 3f2cb0c with an empty HOME (set-up, build, layout, tests
-and the eight whole runs), took 46.9 minutes on 8 cores and 304 CPU-minutes. That is over both the
+The last CI run of 2026-12-21, on a clean clone of a2e0d0f with an empty HOME (set-up, build, layout, tests
+and the nine whole runs), took 45.8 minutes on 8 cores and 290 CPU-minutes. That is over both the
 30-minute aim and the 200 CPU-minutes that a 2-core machine can give within CI's 120 minutes: on 2 cores
-this run would need about 150 minutes and be refused. The column run's rows took 23.0 of those minutes, the
-shared run's 13.1 and the crossed run's 7.2. The run before the shared mode (5d877ca) took 33.1 minutes
-and 225 CPU-minutes.
+this run would need about 145 minutes and be refused. The held run (signoff/held.toml) added 56
+CPU-minutes to it. A clean clone of 09acade, the same circuit one commit earlier, took 41.7 minutes and
+257 CPU-minutes on the same host, so the host's own load moves these figures by about a tenth.
 
-The budget below is redone from the same run. It gives the run time of each bench's simulations, one
-thread each and up to eight at once, which is at least their CPU time: together they come to 18,149
-seconds against the run's 18,224 CPU-seconds. A slot of the extracted channel takes 20 to 25 seconds and a
-slot of the extracted shared channel 23 to 24.
+The budget below is redone from the run of a2e0d0f. It gives the run time of each bench's simulations, one
+thread each and up to eight at once, which is at least their CPU time: together they come to 17,305
+seconds against the run's 17,404 CPU-seconds. A slot of the extracted channel takes 15 to 22 seconds, a
+slot of the extracted shared channel about 20, and a slot of the held runs on core and bias 5 to 7.
 
 | bench | runs | run time (s) |
 |---|---|---|
-| offset (column, 8 slots a sample) | 20 | 3,984 |
-| shared_offset (shared, 17 slots a sample) | 8 | 3,146 |
-| threshold (crossed) | 9 | 1,927 |
-| model (column, block decks and its own sweep) | 3 | 1,824 |
-| threshold_spread (column) | 20 | 1,561 |
-| shared_channel (shared, 20 slots) | 3 | 1,417 |
-| channel (column, 16 slots) | 3 | 1,077 |
-| sweep (column, 16 slots) | 3 | 1,069 |
-| threshold (column) | 3 | 619 |
-| the other benches and the planted faults | 132 | 1,525 |
+| held (held, 8 channel slots and 22 core and bias slots a corner) | 12 | 3,373 |
+| offset (column, 8 slots a sample) | 20 | 3,070 |
+| shared_offset (shared, 17 slots a sample) | 8 | 2,541 |
+| model (column, block decks and its own sweep) | 3 | 1,443 |
+| threshold (crossed) | 9 | 1,366 |
+| shared_channel (shared, 20 slots) | 3 | 1,185 |
+| threshold_spread (column) | 20 | 1,182 |
+| channel (column, 16 slots) | 3 | 734 |
+| sweep (column, 16 slots) | 3 | 720 |
+| threshold (column) | 3 | 525 |
+| the other benches and the planted faults | 127 | 1,166 |
 
-`make calibration-level` took 6.0 minutes on 8 cores and 35 CPU-minutes, and `make shared-offset` 21.9
-minutes and 171 CPU-minutes. Neither is part of CI. signoff/pending carries the CI time as ci_time, and
-the design notes list what was tried.
+`make calibration-level` took 4.9 minutes on 8 cores and 28 CPU-minutes, `make shared-offset` 16.1
+minutes and 126 CPU-minutes, and `make shared-rules` 5.4 minutes and 5 CPU-minutes, each on a clean clone
+of 09acade. None is part of CI. signoff/pending carries the CI time as ci_time, and the design notes list
+what was tried.
 
 ## Error budget
 
@@ -179,20 +188,23 @@ on the extracted channel, and the model of the same run.
 | source | budget | last whole run |
 |---|---|---|
 | trim quantisation, half a step at ff_hot | 0.55 mV | step 1.34 mV at ff_hot (model), so half a step is 0.67 mV; the TopMetal1 over each unit makes the step larger than drawn |
-| comparator residual after auto-zero, 3 sigma | 0.45 mV | nominal threshold within 13 uV of zero at every locked corner (threshold bench, 23 uV bisection); random part 0.038 mV sigma (row threshold_sigma, 20 samples, extracted comparator) and noise referred to the input 58 to 75 uV rms (row comparator_noise, estimate), 0.25 mV at 3 sigma |
-| finite loop gain across 0.5 to 2.5 V | 2.0 mV | the model's finite-gain term moves by 0.46, 0.36 and 1.08 mV from 0.5 to 2.5 V at tt, ss_cold and ff_hot; sweep spread 2.25, 2.21 and 2.84 mV |
+| comparator residual after auto-zero, 3 sigma | 0.45 mV | nominal threshold within 15 uV of zero at every locked corner (threshold bench, 23 uV bisection); random part 0.044 mV sigma (row threshold_sigma, 20 samples, extracted comparator) and noise referred to the input 58 to 75 uV rms (row comparator_noise, estimate), 0.26 mV at 3 sigma |
+| finite loop gain across 0.5 to 2.5 V | 2.0 mV | the model's finite-gain term moves by 0.14, 0.15 and 0.40 mV from 0.5 to 2.5 V at tt, ss_cold and ff_hot; sweep spread 1.91, 2.01 and 2.16 mV |
 | injection and g-to-o coupling that vary with code | 0.5 mV | inside the sweep spread, which the extracted g-to-az coupling widens |
-| settling left at 3.75 us, droop of g and of the held column, sampled noise of the buffer (estimate) | 0.4 mV | settled to 8 mV by 1.36 us; sampled noise of the buffer 127 to 162 uV rms (model, estimate) |
-| level-dependent injection of SOUT and SFB as they open | 1.1 mV | 0.60 mV at tt (row opening); the model's opening term moves by 0.78, 0.95 and 0.62 mV from 0.5 to 2.5 V |
-| margin | 0 | the worst error is 1.77 mV, at ss_cold |
+| settling left at 3.75 us, droop of g and of the held column, sampled noise of the buffer (estimate) | 0.4 mV | settled to 8 mV by 1.38 us; sampled noise of the buffer 127 to 163 uV rms (model, estimate) |
+| level-dependent injection of SOUT and SFB as they open | 1.1 mV | 0.56 mV at tt and ff_hot (row opening); the model's opening term moves by 0.74, 0.91 and 0.60 mV from 0.5 to 2.5 V |
+| margin | 0 | the worst error is 1.40 mV, at ff_hot |
 
 The budget's lines overrun in the trim quantisation and the spread over the level, but the measured error
-keeps 3.2 mV of margin to the limit at the worst corner. The comparator is within its line.
+keeps 3.6 mV of margin to the limit at the worst corner. The comparator is within its line. A code held
+from one end of the temperature range to the other adds the drift of the trimmed error, which the held
+run measures directly: its worst step is 3.08 mV (row held_error, slow silicon calibrated at -20 C and
+3.0 V, run at 85 C and 3.6 V).
 
 The shared mode spends 1.0 mV of that margin, 0.5 mV on the move of a held column and 0.5 mV on the
 level-dependent part of the demux switch's opening. The same CI run measured a held move of at most
 0.092 mV (ff_hot, extracted shared channel) and an opening spread of at most 0.087 mV (extracted demux
-alone), and the worst shared error is 1.65 mV, at ff_hot (extracted shared channel).
+alone), and the worst shared error is 1.12 mV, at ff_hot (extracted shared channel).
 
 ## Repository
 
@@ -212,6 +224,7 @@ alone), and the worst shared error is 1.65 mV, at ff_hot (extracted shared chann
 
 signoff/pending lists what is not met or not built yet, and CI prints it: the margins of the drawn channel
 and the channel as one macro are not built, and the whole CI run costs more than its 30 minutes and 200
-CPU-minutes (Simulation time). Every locked row is met at every corner on the extracted channel, and every
-row of the shared mode on the extracted shared channel. The design notes and the datasheet's limitations
+CPU-minutes (Simulation time). Every locked row is met at every corner on the extracted channel, every
+row of the shared mode on the extracted shared channel, and the held code at all twelve corners of the
+held run. The design notes and the datasheet's limitations
 list what is known and not fixed.
