@@ -152,8 +152,8 @@ While designing, one bench at one corner is `signoff sim signoff/column.toml BEN
 The last CI run of 2026-12-21, on a clean clone of a2e0d0f with an empty HOME (set-up, build, layout, tests
 and the nine whole runs), took 45.8 minutes on 8 cores and 290 CPU-minutes. That is over both the
 30-minute aim and the 200 CPU-minutes that a 2-core machine can give within CI's 120 minutes: on 2 cores
-this run would need about 145 minutes and be refused. The held run (signoff/held.toml) added 56
-CPU-minutes to it. A clean clone of 09acade, the same circuit one commit earlier, took 41.7 minutes and
+this run would need about 145 minutes (its CPU-minutes over two cores, an estimate) and be refused. The held run (signoff/held.toml) added 56
+CPU-minutes to it. A clean clone of 09acade, the same circuit two commits earlier, took 41.7 minutes and
 257 CPU-minutes on the same host, so the host's own load moves these figures by about a tenth.
 
 The budget below is redone from the run of a2e0d0f. It gives the run time of each bench's simulations, one
