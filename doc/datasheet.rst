@@ -1184,13 +1184,13 @@ Code held across temperature and supply
 ---------------------------------------
 
 The channel calibrates once after reset and then keeps its code while the chip warms up or cools down and
-vdd moves inside its range. The held bench (benches/held.py, configuration signoff/held.toml) calibrates
-the whole channel at 1.5 V at one corner, as the offset bench does, and then runs core and bias with the
-code it found at the other end of the temperature range, at 3.0 V and at 3.6 V, through the channel
-bench's steps (slots 8 to 16). Its twelve corners are typical, slow and fast silicon with the passives of
-the locked corners, at -20 and 85 C and at either supply end, and each is named for where the channel
-calibrates. The held runs leave the disabled comparator out. In the one run made both ways it moved the
-errors by at most 0.024 mV (design notes). Row held_error holds the worst step of both held runs to the 5 mV of the error row.
+vdd moves inside its range. The held bench (benches/held.py, configuration signoff/held.toml) calibrates the
+whole channel at 1.5 V at one corner, as the offset bench does, and then runs core and bias with the code it
+found at the other end of the temperature range, at 3.0 V and at 3.6 V, through the channel bench's steps
+(slots 8 to 16). Its twelve corners are typical, slow and fast silicon with the passives of the locked
+corners, at -20 and 85 C and at either supply end, and each is named for where the channel calibrates. The
+held runs leave the disabled comparator out. In the one run made both ways it moved the errors by at most
+0.024 mV (design notes). Row held_error holds the worst step of both held runs to the 5 mV of the error row.
 
 Two parts of the core keep the held code good across the range. The sampling boost ends at 0.12 us, so g and
 s have nearly settled when SAZ opens (in the channel bench of the CI run g moves by at most 0.16 mV over the
