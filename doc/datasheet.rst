@@ -5,10 +5,11 @@ coulee-column is a column buffer for an IHP SG13G2 micro-display source driver. 
 column of an 8-bit panel, 2 kOhm of line into 5 pF, from 0.5 to 2.5 V (7.8 mV a code), and lands within 5 mV
 of its input by the end of a 4 us slot. The buffer is an offset-cancelled PMOS common-source stage. The
 threshold of its sg13_hv driver is sampled on cap_cmim capacitors at the start of every slot, and two
-negative-feedback phases follow. A 5-bit binary cap_cmim trim on the sampling node, about 1 mV a step over
-+-15.5 mV, is set once after reset by an auto-zeroed comparator and successive-approximation logic, and
-then held. Matching between columns is what the trim is for, since offset that differs from column to
-column shows on the panel as vertical stripes.
+negative-feedback phases follow. A 5-bit binary cap_cmim trim on the sampling node, 1.05 to 1.34 mV a step
+over the corners (the model's mean trim step, section Model of errors and noise), is set once after reset
+by an auto-zeroed comparator and successive-approximation logic, and then held. Matching between columns
+is what the trim is for, since offset that differs from column to column shows on the panel as vertical
+stripes.
 
 .. code-block:: text
 
@@ -150,7 +151,9 @@ Calibration
 
 At power-up the supplies ramp with rst_n low and the input is held at mid-scale (1.5 V in the benches).
 rst_n is released at 0.2 us of slot 1, after that slot's clk. The comparator phases run in slots 1 to 8,
-and the comparator ignores them once done is high, so the timing generator may keep them running.
+and the comparator ignores them once done is high, so the timing generator may keep them running. cmp_clk
+then lifts the latch's inner nodes above vddl for the whole strobe in every slot, as it does in slots 7
+and 8 (section Limitations, Latch nodes above vddl).
 
 .. list-table::
    :header-rows: 1
@@ -1944,11 +1947,19 @@ These are known and not fixed. Each is measured or estimated as stated.
 - **Bias switch-over in slot 7.** en also turns the preamp's bias line off in the bias block while the
   buffer samples in slot 7. Slot 7 ends within 0.1 mV of slot 8 at the same code (channel bench, CI run of 5d877ca), but it
   is the calibration window's last slot with the comparator on and is not held to the error rows.
-- **Latch nodes above vddl.** The StrongARM latch's inner nodes reach 1.38 V at vddl = 1.32 V at the
-  crossed corner ss_cold_high (schematic, earlier run), and on the extracted latch alone lo1 and lo2
-  overshoot to 1.43 V at tt and 1.55 V at ff_hot at the strobe's rise, and x1 and x2 reach 1.49 V at
-  ff_hot, for a few nanoseconds (latch bench). The sg13_lv devices are rated 1.2 V nominal. No row watches
-  these nodes.
+- **Latch nodes above vddl.** While the latch decides (slots 1 to 6), its inner nodes rise above vddl
+  for a few nanoseconds at the strobe's rise: 1.38 V at vddl = 1.32 V at the crossed corner ss_cold_high
+  (schematic, earlier run), and on the extracted latch alone lo1 and lo2 1.43 V at tt and 1.55 V at
+  ff_hot, and x1 and x2 1.49 V at ff_hot (latch bench). After calibration the preamp outputs are clamped
+  to vss and the latch makes no decision. Each rise of cmp_clk then lifts lo1 and lo2 above vddl, higher
+  than while the latch decides, and x1 and x2 with them at tt and ff_hot. Nothing pulls them back until
+  cmp_clk falls, so they stay above vddl for the whole strobe (about 40 ns) of every slot in which cmp_clk
+  runs. lo1 and lo2 reach 1.54 V at tt and 1.70 V at ff_hot at the strobe's rise and are still at 1.50 V
+  and 1.56 V as it falls, and x1 and x2 reach 1.34 V at tt and 1.55 V at ff_hot. At ss_cold lo1 and lo2
+  hold 1.36 V against a vddl of 1.08 V, and x1 and x2 reach 1.09 V. Each figure is the highest of slots 7
+  to 11 (extracted channel: the offset bench's deck with the comparator phases run on to slot 11
+  and the latch nodes saved, a development run of faf35c2 at tt, ss_cold and ff_hot, not part of CI). The
+  sg13_lv devices are rated 1.2 V nominal. No row watches these nodes.
 - **First slot after power-up.** From a cold start the core alone ends its first slot about 0.4 V short
   of 2.5 V. The channel discards the first decision, and the first step of every bench comes later.
   Calibrated at 0.5 V, g rises up to 0.14 V above vdd while SAZ is open at ff_hot (record of

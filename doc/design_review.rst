@@ -386,3 +386,8 @@ calculation. Neither part is built yet.
      - major
      - Sampling boost ends at 0.12 us with 50 uA; MNC2 holds MNC's drain in auto-zero.
      - row held_error
+   * - 34
+     - The datasheet gave latch nodes above vddl for a few ns, trim step about 1 mV.
+     - minor
+     - Corrected: above vddl each whole strobe after calibration; step 1.05 to 1.34 mV (model).
+     - Not built yet (signoff/pending, margins).
