@@ -149,31 +149,32 @@ While designing, one bench at one corner is `signoff sim signoff/column.toml BEN
 
 ## Simulation time
 
-The last CI run of 2026-12-21, on a clean clone of a2e0d0f with an empty HOME (set-up, build, layout, tests
-and the nine whole runs), took 45.8 minutes on 8 cores and 290 CPU-minutes. That is over both the
+The last CI run of 2026-12-21, on a clean clone of e97195d with an empty HOME (set-up, build, layout, tests
+and the nine whole runs), took 41.4 minutes on 8 cores and 259 CPU-minutes. That is over both the
 30-minute aim and the 200 CPU-minutes that a 2-core machine can give within CI's 120 minutes: on 2 cores
-this run would need about 145 minutes (its CPU-minutes over two cores, an estimate) and be refused. The held run (signoff/held.toml) added 56
-CPU-minutes to it. A clean clone of 09acade, the same circuit two commits earlier, took 41.7 minutes and
-257 CPU-minutes on the same host, so the host's own load moves these figures by about a tenth.
+this run would need about 130 minutes (its CPU-minutes over two cores, an estimate) and be refused. The
+held run (signoff/held.toml) added 46 CPU-minutes to it. A clean clone of a2e0d0f, the same circuit, took
+45.8 minutes and 290 CPU-minutes on the same host, so the host's own load moves these figures by about a
+tenth.
 
-The budget below is redone from the run of a2e0d0f. It gives the run time of each bench's simulations, one
-thread each and up to eight at once, which is at least their CPU time: together they come to 17,305
-seconds against the run's 17,404 CPU-seconds. A slot of the extracted channel takes 15 to 22 seconds, a
-slot of the extracted shared channel about 20, and a slot of the held runs on core and bias 5 to 7.
+The budget below is redone from the run of e97195d. It gives the run time of each bench's simulations, one
+thread each and up to eight at once, which is at least their CPU time: together they come to 15,462
+seconds against the run's 15,547 CPU-seconds. A slot of the extracted channel takes 13 to 21 seconds, a
+slot of the extracted shared channel 15 to 18, and a slot of the held runs on core and bias 4 to 5.
 
 | bench | runs | run time (s) |
 |---|---|---|
-| held (held, 8 channel slots and 22 core and bias slots a corner) | 12 | 3,373 |
-| offset (column, 8 slots a sample) | 20 | 3,070 |
-| shared_offset (shared, 17 slots a sample) | 8 | 2,541 |
-| model (column, block decks and its own sweep) | 3 | 1,443 |
-| threshold (crossed) | 9 | 1,366 |
-| shared_channel (shared, 20 slots) | 3 | 1,185 |
-| threshold_spread (column) | 20 | 1,182 |
-| channel (column, 16 slots) | 3 | 734 |
-| sweep (column, 16 slots) | 3 | 720 |
-| threshold (column) | 3 | 525 |
-| the other benches and the planted faults | 127 | 1,166 |
+| offset (column, 8 slots a sample) | 20 | 2,803 |
+| held (held, 8 channel slots and 22 core and bias slots a corner) | 12 | 2,744 |
+| shared_offset (shared, 17 slots a sample) | 8 | 2,315 |
+| threshold (crossed) | 9 | 1,311 |
+| model (column, block decks and its own sweep) | 3 | 1,225 |
+| shared_channel (shared, 20 slots) | 3 | 1,005 |
+| threshold_spread (column) | 20 | 984 |
+| sweep (column, 16 slots) | 3 | 738 |
+| channel (column, 16 slots) | 3 | 730 |
+| threshold (column) | 3 | 365 |
+| the other benches and the planted faults | 132 | 1,246 |
 
 `make calibration-level` took 4.9 minutes on 8 cores and 28 CPU-minutes, `make shared-offset` 16.1
 minutes and 126 CPU-minutes, and `make shared-rules` 5.4 minutes and 5 CPU-minutes, each on a clean clone
