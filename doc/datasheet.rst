@@ -1948,18 +1948,19 @@ These are known and not fixed. Each is measured or estimated as stated.
   buffer samples in slot 7. Slot 7 ends within 0.1 mV of slot 8 at the same code (channel bench, CI run of 5d877ca), but it
   is the calibration window's last slot with the comparator on and is not held to the error rows.
 - **Latch nodes above vddl.** While the latch decides (slots 1 to 6), its inner nodes rise above vddl
-  for a few nanoseconds at the strobe's rise: 1.38 V at vddl = 1.32 V at the crossed corner ss_cold_high
-  (schematic, earlier run), and on the extracted latch alone lo1 and lo2 1.43 V at tt and 1.55 V at
-  ff_hot, and x1 and x2 1.49 V at ff_hot (latch bench). After calibration the preamp outputs are clamped
-  to vss and the latch makes no decision. Each rise of cmp_clk then lifts lo1 and lo2 above vddl, higher
-  than while the latch decides, and x1 and x2 with them at tt and ff_hot. Nothing pulls them back until
-  cmp_clk falls, so they stay above vddl for the whole strobe (about 40 ns) of every slot in which cmp_clk
-  runs. lo1 and lo2 reach 1.54 V at tt and 1.70 V at ff_hot at the strobe's rise and are still at 1.50 V
-  and 1.56 V as it falls, and x1 and x2 reach 1.34 V at tt and 1.55 V at ff_hot. At ss_cold lo1 and lo2
-  hold 1.36 V against a vddl of 1.08 V, and x1 and x2 reach 1.09 V. Each figure is the highest of slots 7
-  to 11 (extracted channel: the offset bench's deck with the comparator phases run on to slot 11
-  and the latch nodes saved, a development run of faf35c2 at tt, ss_cold and ff_hot, not part of CI). The
-  sg13_lv devices are rated 1.2 V nominal. No row watches these nodes.
+  for 1.2 to 1.8 ns at the strobe's rise: lo1 and lo2 to 1.44 V at tt, 1.54 V at ff_hot and 1.32 V at
+  ss_cold (vddl 1.08 V), and x1 and x2 to 1.34 V at tt and 1.49 V at ff_hot. After calibration the
+  preamp outputs are clamped to vss and the latch makes no decision. Each rise of cmp_clk then lifts lo1
+  and lo2 above vddl, higher than while the latch decides, and x1 and x2 with them at tt and ff_hot.
+  Nothing pulls them back until cmp_clk falls, so they stay above vddl for the whole strobe (about 40 ns)
+  of every slot in which cmp_clk runs. lo1 and lo2 reach 1.54 V at tt and 1.70 V at ff_hot at the
+  strobe's rise and are still at 1.50 V and 1.56 V as it falls, and x1 and x2 reach 1.34 V at tt and
+  1.55 V at ff_hot. At ss_cold lo1 and lo2 hold 1.36 V, and x1 and x2 reach 1.09 V. Each figure is the
+  highest of its slots (extracted channel: the offset bench's deck with the comparator phases run on to
+  slot 11 and the latch nodes saved, a development run of faf35c2 at tt, ss_cold and ff_hot, not part of
+  CI). The crossed corner ss_cold_high (vddl 1.32 V) gave 1.38 V on x1 and x2 while the latch decides
+  (schematic, threshold deck run by hand, design notes). The sg13_lv devices are rated 1.2 V nominal. No
+  row watches these nodes.
 - **First slot after power-up.** From a cold start the core alone ends its first slot about 0.4 V short
   of 2.5 V. The channel discards the first decision, and the first step of every bench comes later.
   Calibrated at 0.5 V, g rises up to 0.14 V above vdd while SAZ is open at ff_hot (record of

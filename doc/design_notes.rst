@@ -465,7 +465,13 @@ alone is the row core_untrimmed_error. Calibration ended in 7 slots at every cro
 - **Latch inner nodes above vddl.** At ss_cold_high (vddl 1.32 V) x1 and x2 reach 1.38 V at each strobe
   (the threshold deck run by hand with the latch nodes saved, comparator schematic), 60 mV over the sg13_lv
   supply for a few nanoseconds; with the first cut they reached 1.42 V after the overload. No row watches the
-  latch's inner nodes, so this is written down here only.
+  latch's inner nodes; the datasheet's limitations give the figures of the extracted channel.
+- **Latch inner nodes above vddl after calibration.** Once the preamp outputs are clamped to vss the input
+  pair stays off through the strobe, so nothing holds lo1, lo2, x1 and x2 while cmp_clk is high. Each rise
+  of cmp_clk lifts them above vddl and they stay there until it falls, for the whole 40 ns strobe of every
+  slot in which cmp_clk runs, lo1 and lo2 at up to 1.70 V at ff_hot (waveforms of a development run of the
+  offset deck to slot 11, extracted channel; the coupling path was not probed). Not fixed; it stands in
+  signoff/pending under margins.
 
 Layout
 ------
@@ -1130,40 +1136,43 @@ extracted netlists for the trial circuits, code 16, not kept), from schematic op
 - **Code held from the other end of the range.** The held bench calibrates the channel at one end of -20
   to 85 C and runs the channel bench's steps at the other end with the code held, at 3.0 and 3.6 V. Before
   the fix 8 of its 12 corners missed 5 mV, worst 6.29 mV on slow silicon calibrated at 85 C and 3.0 V and
-  run at -20 C and 3.6 V. The error that the trim removes drifted by about 40 uV/K. Two causes, both in the
-  sampling phase, set it.
+  run at -20 C and 3.6 V. The error that the trim removes drifted by about 40 uV/K. Two causes, both in
+  the sampling phase, set it.
 - **Sampling not settled after the boost.** When the sampling boost ended at 0.25 us, MD had to fall from
   40 to 10 uA, and g and s settled with a time constant of about 60 ns at 85 C on slow silicon, since the
   10 kOhm source and CS add to the time constant of g against MD's gm. 0.2 us was three to four time
   constants. When SAZ opened, g was still rising by 41 mV/us at 85 C and by 15 mV/us at -20 C (schematic),
-  and in stood 1.9 mV above its source at 85 C (extracted). MD's gm/Id falls from 23 to 17 /V over the range (MD alone, DC), so the shortfall, and
-  with it the error, followed the temperature. With the boost held off in sampling as a check, the error at
-  code 16 moved by 0.25 mV from -20 to 85 C instead of 4.1 mV (slow silicon, 3.0 V, schematic). The level
-  of x, which an analysis of MC's headroom in auto-zero first suspected, stayed within 1 mV between the
-  phases (extracted), and a longer MD or MC moved the held gate level by less than 0.1 mV (schematic).
+  and in stood 1.9 mV above its source at 85 C (extracted). MD's gm/Id falls from 23 to 17 /V over the
+  range (MD alone, DC), so the shortfall, and with it the error, followed the temperature. With the boost
+  held off in sampling as a check, the error at code 16 moved by 0.25 mV from -20 to 85 C instead of
+  4.1 mV (slow silicon, 3.0 V, schematic). The level of x, which an analysis of MC's headroom in auto-zero
+  first suspected, stayed within 1 mV between the phases (extracted), and a longer MD or MC moved the held
+  gate level by less than 0.1 mV (schematic).
 - **Sink current in auto-zero.** In auto-zero o sits near g, 0.6 V below vdd, so MNC's drain stood at
   2.3 V at vdd = 3.0 V and at 2.8 V at 3.6 V, against 1.3 V in the feedback phase at 1.5 V. At ff_hot and
   3.6 V MNC passed 69 nA to the bulk by impact ionisation and y rose 8 mV, so the sink drew 110 nA more in
-  auto-zero than in the feedback phase. That is 0.7 mV on g and about 2 mV at the output, and it grows with
-  vdd and temperature (schematic operating points).
+  auto-zero than in the feedback phase. That is 0.7 mV on g and about 2 mV at the output, and it grows
+  with vdd and temperature (schematic operating points).
 - **Fix.** The sampling boost now ends at 0.12 us and MNB has 25 units (50 uA), so a full-scale rise is
-  slewed back within about 0.1 us and g and s have 0.33 us to settle. MNC2 (60u/1u, the size of MNC) on
-  a new line vcn2 holds MNC's drain at 0.63 to 0.82 V in auto-zero (row bias_z_level, bias bench of the
+  slewed back within about 0.1 us and g and s have 0.33 us to settle. MNC2 (60u/1u, the size of MNC) on a
+  new line vcn2 holds MNC's drain at 0.63 to 0.82 V in auto-zero (row bias_z_level, bias bench of the
   drawn bias), and the gate levels of the auto-zero and feedback operating points at 1.5 V then differ by
   -0.07 to 0.16 mV over the twelve ends of process, temperature and supply, against 0.06 to 0.73 mV before
-  (schematic). vcn2 comes from a 1 uA branch of its own with two diodes, at 1.34 to 1.72 V. Stacked on the vcn diode, vcn2 left step-history errors of 0.5 mV, which
-  neither an ideal vcn2 nor the branch of its own showed.
+  (schematic). vcn2 comes from a 1 uA branch of its own with two diodes, at 1.34 to 1.72 V. Stacked on the
+  vcn diode, vcn2 left step-history errors of 0.5 mV, which neither an ideal vcn2 nor the branch of its
+  own showed.
 - **Trials on the way.** The largest move of the error from a calibration corner at 1.5 V to any step at
   the opposite temperature, over the twelve crossings, was 6.42 mV before the fix. It was 4.26 mV with the
   boost ending at 0.15 us alone, 4.35 mV with the 50 uA boost ending at 0.12 us, and 3.98 mV with a
   sampling phase 1 us longer, which is no option in a 4 us slot but showed that the rest was not settling.
-  MNC at 240u/4u with its replica gave 4.41 mV and step-history errors of 0.5 mV, likely from a slower
-  vcn line (vcn itself was not probed), and MN at 24u/2u raised the sink's drift at ff_hot (schematic). MNC2 with the 50 uA boost ending at 0.12 us
-  gave 2.89 mV, a 600 fF filter on vcn2 changed it by 0.02 mV and was left out, and SB at 8 um instead of
-  4 um, which halves its on-resistance at 50 uA, changed it by 0.02 mV.
+  MNC at 240u/4u with its replica gave 4.41 mV and step-history errors of 0.5 mV, likely from a slower vcn
+  line (vcn itself was not probed), and MN at 24u/2u raised the sink's drift at ff_hot (schematic). MNC2
+  with the 50 uA boost ending at 0.12 us gave 2.89 mV, a 600 fF filter on vcn2 changed it by 0.02 mV and
+  was left out, and SB at 8 um instead of 4 um, which halves its on-resistance at 50 uA, changed it by
+  0.02 mV.
 - **After the fix.** All twelve corners of the held bench meet the row, worst 3.08 mV (slow silicon
-  calibrated at -20 C and 3.0 V, run at 85 C and 3.6 V), in the clean-clone CI runs of 09acade and
-  a2e0d0f alike.
+  calibrated at -20 C and 3.0 V, run at 85 C and 3.6 V), in the clean-clone CI runs of 09acade and a2e0d0f
+  alike.
 - **Comparator left out of the held runs.** With the disabled comparator as load, a held run at ss_hot_low
   and 3.0 V (before the fix) moved by at most 0.024 mV over the nine steps and took 2.5 times as long, so
   the held runs leave it out.
