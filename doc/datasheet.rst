@@ -251,7 +251,7 @@ some of the blocks names them.
 Rows of the column
 ~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/column.toml`, finished 2026-12-21 13:31 UTC, verdict PASS.
+`signoff run signoff/column.toml`, finished 2026-12-21 14:26 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -500,7 +500,7 @@ Rows of the column
 Drawn core alone
 ~~~~~~~~~~~~~~~~
 
-`signoff run signoff/core.toml`, finished 2026-12-21 13:31 UTC, verdict PASS.
+`signoff run signoff/core.toml`, finished 2026-12-21 14:27 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +521,7 @@ Drawn core alone
 Drawn preamp alone
 ~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/cmp_preamp.toml`, finished 2026-12-21 13:14 UTC, verdict PASS.
+`signoff run signoff/cmp_preamp.toml`, finished 2026-12-21 14:10 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -548,7 +548,7 @@ Drawn preamp alone
 Drawn latch alone
 ~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/cmp_latch.toml`, finished 2026-12-21 13:14 UTC, verdict PASS.
+`signoff run signoff/cmp_latch.toml`, finished 2026-12-21 14:09 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -569,7 +569,7 @@ Drawn latch alone
 Drawn bias alone
 ~~~~~~~~~~~~~~~~
 
-`signoff run signoff/bias.toml`, finished 2026-12-21 13:13 UTC, verdict PASS.
+`signoff run signoff/bias.toml`, finished 2026-12-21 14:09 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -632,7 +632,7 @@ Drawn bias alone
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-`signoff run signoff/crossed.toml`, finished 2026-12-21 13:36 UTC, verdict PASS.
+`signoff run signoff/crossed.toml`, finished 2026-12-21 14:31 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -773,7 +773,7 @@ Crossed corners
 Code held across the temperature range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/held.toml`, finished 2026-12-21 13:44 UTC, verdict PASS.
+`signoff run signoff/held.toml`, finished 2026-12-21 14:40 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -1618,7 +1618,7 @@ held to the capacitance from bus to a held column and to the move of each column
 Rows of the shared channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/shared.toml`, finished 2026-12-21 13:54 UTC, verdict PASS.
+`signoff run signoff/shared.toml`, finished 2026-12-21 14:49 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -1717,7 +1717,7 @@ Rows of the shared channel
 Drawn demux alone
 ~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/demux.toml`, finished 2026-12-21 13:37 UTC, verdict PASS.
+`signoff run signoff/demux.toml`, finished 2026-12-21 14:31 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1

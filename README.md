@@ -149,15 +149,14 @@ While designing, one bench at one corner is `signoff sim signoff/column.toml BEN
 
 ## Simulation time
 
-The last CI run of 2026-12-21, on a clean clone of e97195d with an empty HOME (set-up, build, layout, tests
-and the nine whole runs), took 41.4 minutes on 8 cores and 259 CPU-minutes. That is over both the
+The last CI run of 2026-12-21, on a clean clone of 1c2aba2 with an empty HOME (set-up, build, layout, tests
+and the nine whole runs), took 40.2 minutes on 8 cores and 254 CPU-minutes. That is over both the
 30-minute aim and the 200 CPU-minutes that a 2-core machine can give within CI's 120 minutes: on 2 cores
-this run would need about 130 minutes (its CPU-minutes over two cores, an estimate) and be refused. The
-held run (signoff/held.toml) added 46 CPU-minutes to it. A clean clone of a2e0d0f, the same circuit, took
-45.8 minutes and 290 CPU-minutes on the same host, so the host's own load moves these figures by about a
-tenth.
+this run would need about 127 minutes (its CPU-minutes over two cores, an estimate) and be refused. Clean
+clones of the same circuit took 41.4 minutes and 259 CPU-minutes (e97195d) and 45.8 minutes and 290
+CPU-minutes (a2e0d0f) on the same host, so the host's own load moves these figures by about a tenth.
 
-The budget below is redone from the run of e97195d. It gives the run time of each bench's simulations, one
+The budget below is from the run of e97195d. It gives the run time of each bench's simulations, one
 thread each and up to eight at once, which is at least their CPU time: together they come to 15,462
 seconds against the run's 15,547 CPU-seconds. A slot of the extracted channel takes 13 to 21 seconds, a
 slot of the extracted shared channel 15 to 18, and a slot of the held runs on core and bias 4 to 5.
